@@ -1,0 +1,61 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all gmid rtl sim test clean
+
+all: gmid rtl
+
+# GM/ID TABLES
+gmid: build/gmid/tables.done
+
+build/gmid/tables.done: tools/gmid.py
+	$(PYTHON) tools/gmid.py --out build/gmid
+	touch $@
+
+# SEQUENCER
+rtl: build/rtl/sequencer_cosim.so build/rtl/sequencer_check build/rtl/sequencer_gates.spice
+
+# d_cosim model for the channel benches. vlnggen takes .v names, so the sources are copied.
+build/rtl/sequencer_cosim.so: $(RTL)
+	rm -rf build/rtl/verilator
+	mkdir -p build/rtl/verilator
+	cp rtl/sequencer.sv build/rtl/verilator/sequencer.v
+	cp rtl/sequencer_cosim.sv build/rtl/verilator/sequencer_cosim.v
+	cd build/rtl/verilator && ngspice vlnggen -- -sv -Wall -Wno-DECLFILENAME sequencer_cosim.v sequencer.v > vlnggen.log 2>&1
+	test -f build/rtl/verilator/sequencer_cosim.so || (cat build/rtl/verilator/vlnggen.log; false)
+	cp build/rtl/verilator/sequencer_cosim.so $@.new
+	mv $@.new $@
+
+build/rtl/sequencer_check: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+build/rtl/sequencer_gates.v: rtl/sequencer.sv rtl/synth.ys
+	mkdir -p build/rtl
+	sed 's#{LIBERTY}#$(LIBERTY)#g' rtl/synth.ys > build/rtl/synth.ys
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log build/rtl/synth.ys
+
+build/rtl/sequencer_gates.spice: build/rtl/sequencer_gates.v tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py $< $(KIT_SPICE) $@
+
+# MAIN JOB
+sim: rtl
+	signoff sim signoff/drawtune.toml channel_lock --corner tt
+	$(PYTHON) tools/plot_lock.py build/signoff/drawtune.sim.channel_lock/spec/channel_lock/tt doc/lock_tt.png
+
+# CHECKS
+test: all
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -q "SIGNOFF FAIL\|SIGNOFF ERROR" && status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,145 @@
+* closed-loop channel: plant, logic in d_cosim, both start sides
+
+.include cells/drawtune.spice
+.include benches/plant.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vstart=0.65 divider=1
+.csparam jtarget_v = {jtarget}
+.csparam dguess_v = {dguess}
+.csparam sides_v = {sides}
+.csparam vdd_v = {vdd}
+
+* SOLVER
+* reltol 3e-3 and a 10 pA abstol cut the run time by a third and moved u after a 1.5 ms
+* closed-loop run by 0.6 mV against the defaults, well inside the lock limits. Gear integration
+* keeps trapezoidal ringing on the squarer's femtofarad nodes from making false ref edges.
+.option reltol=3e-3 abstol=1e-11 method=gear
+
+* SUPPLY, REFERENCE AND CLOCK
+* the supply ramp ends at 10 us, which is time zero of every figure
+vdd vdd 0 pwl(0 0 10u {vdd})
+Iref 0 iref 100n
+Vclk clk_src 0 pulse(0 {vdd} 22.5u 100n 100n 12.4u 25u)
+Rclk clk_src clk 1k
+Vrst rst_src 0 pwl(0 0 30u 0 30.1u {vdd})
+Rrst rst_src rst_n 1k
+
+* STATIC PINS
+* phase_sel 00, phase_inv 0, gain 01 (5 mV a decision), lpf_tune 00
+Vlow pin_low 0 0
+Vhigh pin_high 0 {vdd}
+Vpreset vpreset 0 {vstart}
+
+* LOGIC
+abridge_in [clk rst_n dec pin_low pin_low pin_low pin_low pin_high pin_low pin_low]
++ [d_clk d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0] bridge_in
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+asequencer [d_clk d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0]
++ [d_az d_az_clamp d_strobe d_up d_down d_preset d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
++ d_step3 d_step2 d_step1 d_step0 d_tune3 d_tune2 d_tune1 d_tune0o] sequencer
+.model sequencer d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so"
+abridge_out [d_az d_az_clamp d_strobe d_up d_down d_preset d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
++ d_step3 d_step2 d_step1 d_step0 d_tune3 d_tune2 d_tune1 d_tune0o]
++ [az az_clamp strobe up down preset sel5 sel4 sel3 sel2 sel1 sel0
++ step3 step2 step1 step0 tune3 tune2 tune1 tune0] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
+
+* CHANNEL AND PLANT
+Xdut vdd 0 iref metric_p metric_n vpreset u dec
++ az az_clamp strobe up down preset sel0 sel1 sel2 sel3 sel4 sel5
++ step0 step1 step2 step3 tune0 tune1 tune2 tune3 drawtune
+Xplant u metric_p metric_n 0 plant divider={divider}
+
+* PLANT COPY FOR THE OPTIMUM
+Vsweep sweep 0 0.9
+Xplant_dc sweep sweep_p sweep_n 0 plant divider=1
+
+.save v(u) v(metric_p) v(metric_n) v(xdut.ref) v(preset) v(sweep_p) v(sweep_n)
+
+.control
+set noaskquit
+
+* OPTIMUM
+dc vsweep 0.5 1.3 2m
+let jdc = v(sweep_p) - v(sweep_n)
+let slope = deriv(jdc)
+meas dc uopt when slope=0
+if uopt < 0.6 or uopt > 1.2
+  echo "error: no plant optimum found"
+  quit 1
+end
+let uopt_mv = uopt*1000
+echo "u_opt_mv = $&uopt_mv"
+let vmid = vdd_v/2
+* plot vectors do not survive a new analysis, so keep scalars in variables
+set vmid_s = "$&vmid"
+set uopt_s = "$&uopt"
+set jtarget_s = "$&jtarget_v"
+if sides_v = 2
+  set side_words = ( -1 1 )
+else
+  set side_words = ( -1 )
+end
+
+set wr_singlescale
+set wr_vecnames
+set vdd_s = "$&vdd_v"
+set tail = ".txt"
+
+foreach side $side_words
+
+* PRE-RUNS THROUGH PRESET
+* The divider is not linear because its tap impedance drives Cac. The first run is at the deck's
+* own guess, the second at the proportional correction, and the closed loop at the secant of both.
+  let ustart = $uopt_s + $side*0.25
+  alterparam vstart = $&ustart
+  set divider_s = "$&dguess_v"
+  set previous_s = ""
+  foreach pass 1 2
+    alterparam divider = $divider_s
+    reset
+    tran 1u 0.87m 0 2u
+    let ref = v(xdut.ref)
+    let metric = v(metric_p) - v(metric_n)
+    wrdata prerun_side$side$tail preset ref metric u
+    shell python3 $ROOT/benches/measure.py prerun prerun_side$side$tail $jtarget_s $vdd_s $divider_s ratio_side$side$tail $previous_s
+    if $shellstatus > 0
+      echo "error: the pre-run measurement failed"
+      quit 1
+    end
+    fopen handle ratio_side$side$tail
+    if $handle < 0
+      echo "error: no divider ratio from the pre-run"
+      quit 1
+    end
+    fread next_s $handle length
+    fread j1_s $handle length
+    fclose $handle
+    if $length < 1
+      echo "error: no divider ratio from the pre-run"
+      quit 1
+    end
+    set previous_s = "$divider_s $j1_s"
+    set divider_s = "$next_s"
+  end
+  let ratio = $divider_s
+  if ratio > 1
+    echo "note: side $side needs a divider above 1, no err_mv"
+    continue
+  end
+
+* CLOSED LOOP
+  alterparam divider = $divider_s
+  reset
+  tran 1u 5.01m 0 2u
+  let ref = v(xdut.ref)
+  let metric = v(metric_p) - v(metric_n)
+  wrdata closed_side$side$tail preset ref metric u
+  shell python3 $ROOT/benches/measure.py closed closed_side$side$tail $jtarget_s $vdd_s $uopt_s 5.01e-3
+  if $shellstatus > 0
+    echo "error: the closed-loop measurement failed"
+    quit 1
+  end
+end
+.endc

@@ -1,0 +1,107 @@
+* path offset: multiplier, lowpass and auto-zeroed comparator, trip amplitude of a metric tone
+
+.include cells/bias.spice
+.include cells/multiplier.spice
+.include cells/lowpass.spice
+.include cells/comparator.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* The tone amplitude ramps from -2.5 mV to +2.5 mV and back at 1.25 mV/ms, 0.0625 mV a
+* decision. The mean of the two trip amplitudes cancels the filter and decision delay.
+.param fd=10k vcm=0.9 rsource=2meg
+.csparam vdd_v = {vdd}
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 pwl(0 0 10u {vdd})
+Iref 0 iref 100n
+Xbias vdd 0 iref ib_osc ib_mul ib_lpf ib_cmp ib_cp ib_buf bias
+Vosc ib_osc vdd 0
+Vcp ib_cp vdd 0
+Vbuf ib_buf vdd 0
+
+* SLOT CLOCKS
+* S0 az and az_clamp, S1 az, S2 idle, S3 strobe, 12.5 us a slot; preset for the first 0.8 ms
+Vaz az_src 0 pulse(0 {vdd} 50u 2n 2n 24.998u 50u)
+Vclamp clamp_src 0 pulse(0 {vdd} 50u 2n 2n 12.498u 50u)
+Vstrobe strobe_src 0 pulse(0 {vdd} 87.5u 2n 2n 12.498u 50u)
+Vpreset preset_src 0 pwl(0 0 10u {vdd} 0.8m {vdd} 0.80001m 0)
+Vtune tune_src 0 {vdd}
+Vlow low 0 0
+Xdaz az_src 0 0 vdd vdd az sky130_fd_sc_hd__buf_1
+Xdclamp clamp_src 0 0 vdd vdd az_clamp sky130_fd_sc_hd__buf_1
+Xdstrobe strobe_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_1
+Xdpreset preset_src 0 0 vdd vdd preset sky130_fd_sc_hd__buf_1
+Xdtune tune_src 0 0 vdd vdd tune0 sky130_fd_sc_hd__buf_1
+
+* REFERENCE
+* square at f_d from the bench, rail to rail through kit buffers as the squarer gives it
+Vref ref_src 0 pulse(0 {vdd} 0 20n 20n {0.5/fd - 20n} {1/fd})
+Vrefb refb_src 0 pulse({vdd} 0 0 20n 20n {0.5/fd - 20n} {1/fd})
+Xdref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_1
+Xdrefb refb_src 0 0 vdd vdd refb sky130_fd_sc_hd__buf_1
+
+* METRIC TONE
+* in phase with ref: the first harmonic of metric_p - metric_n is the ramp amplitude
+Vramp ramp 0 pwl(0 -2.5m 1m -2.5m 5m 2.5m 9m -2.5m)
+Bp tone_p 0 v = {vcm} + 0.5*v(ramp)*sin(2*pi*fd*time)
+Bn tone_n 0 v = {vcm} - 0.5*v(ramp)*sin(2*pi*fd*time)
+Rp tone_p metric_p {rsource}
+Rn tone_n metric_n {rsource}
+
+* PATH
+Xmul vdd 0 ib_mul metric_p metric_n ref refb preset product_p product_n multiplier
+Xlpf vdd 0 ib_lpf product_p product_n tune0 low low low gradient_p gradient_n lowpass
+Xcmp vdd 0 ib_cmp gradient_p gradient_n az az_clamp strobe dec comparator
+
+.save v(dec) v(ramp) v(strobe)
+
+.control
+set noaskquit
+tran 1u 9m 0 2u
+
+* DECISIONS
+* dec is read at the end of every S3, where the logic registers it
+let t = time
+let d = v(dec)
+let a = v(ramp)
+let vmid = vdd_v/2
+let up_trip = 0
+let down_trip = 0
+let up_found = 0
+let down_found = 0
+let previous = -1
+let sample = 137.49u
+let i = 0
+let last = length(t) - 1
+while sample < 9m
+  while i < last and t[i+1] < sample
+    let i = i + 1
+  end
+  let decision = 0
+  if d[i] > vmid
+    let decision = 1
+  end
+  if previous >= 0 and sample > 1m
+    if sample < 5m and up_found = 0 and previous = 0 and decision = 1
+      let up_trip = a[i]
+      let up_found = 1
+    end
+    if sample > 5m and down_found = 0 and previous = 1 and decision = 0
+      let down_trip = a[i]
+      let down_found = 1
+    end
+  end
+  let previous = decision
+  let sample = sample + 50u
+end
+if up_found = 0 or down_found = 0
+  echo "error: the decision did not flip on both ramps"
+  quit 1
+end
+let offset_mv = 500*(up_trip + down_trip)
+let delay_mv = 500*(up_trip - down_trip)
+echo "offset_mv = $&offset_mv"
+echo "trip_spread_mv = $&delay_mv"
+.endc
+
+.end

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding
+below came with a failing case worked through the plan's own numbers. A second set of cases was
+later found by reading the plan and the specification, without simulation. The table keeps the
+failing case, its severity, the fix and the bench or run that now covers it. Figures quoted in
+the last column come from schematic runs at the corner named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A passive plant has a slope of at most 1, so a 55 mV dither cannot give J1 = 50 mV at 250 mV
+       from the optimum, and the lock row could not be set up.
+     - critical
+     - Dither of at least 57 mV at u at every corner. A channel bench prints no err_mv when the
+       divider would have to exceed 1.
+     - ``oscillator`` prints amp_mv at u, held by the project row dither_amplitude. Every channel
+       bench prints j1_start_mv and gives no err_mv when J1 cannot be set within 3%.
+   * - R2
+     - A low-resistance preset switch shunts the dither on the hold node, so J1 cannot be measured
+       with u held.
+     - major
+     - The preset path is a linear poly resistor of about 20 MOhm in series with a transmission gate.
+     - Channel benches measure J1 over the last dither period before release (j1_start_mv).
+       ``oscillator`` prints the dither at u with preset asserted and after release.
+   * - R3
+     - Opening a low-resistance preset at a clock edge leaves the mean hold voltage up to A_d away from
+       vpreset, so the start point is not defined.
+     - major
+     - The high-resistance preset leaves the dither-averaged hold voltage at vpreset. The start is the
+       mean of u over the last dither period before release.
+     - Channel benches print u_start_mv for each side.
+   * - R4
+     - Equal dummy loads make the supply ramp excite only the ring's common mode, so start-up waits on
+       an accidental seed.
+     - major
+     - One deliberate seed capacitor on one output of stage 1 only.
+     - ``oscillator`` starts from the zero state with preset asserted at every corner (row
+       oscillator_startup). The ring does not see phase_sel, which only picks a tap after it.
+   * - R5
+     - Unchopped Gilbert loads and a soft-switched quad leave several mV of offset referred to J1.
+     - major
+     - The reference is squared so the quad switches hard. The load mismatch was then found to be
+       too large unchopped, so the load drains are swapped with the reference as well.
+     - ``multiplier_offset`` (20 samples, reported) and ``path_offset`` (20 samples, row path_offset).
+   * - R6
+     - Judging mean plus 3 s over 20 samples fails often when the true 3 sigma is close to 1.5 mV.
+     - major
+     - The path is budgeted at 1.0 mV at 3 sigma with a systematic mean under 0.1 mV.
+     - ``path_offset`` at 20 samples at tt.
+   * - R7
+     - A Butterworth lowpass at 0.4 f_d loses its 40 dB at 2 f_d once fc/f_d drifts by 8%, and
+       tune codes above nominal lose more.
+     - major
+     - Third-order elliptic gm-C lowpass with a floating-capacitor zero near 2 f_d, tune steps within
+       15% of nominal.
+     - ``dither_purity`` at every corner, ``lowpass_tune`` at every corner and tune code (project
+       row lowpass_tune_purity).
+   * - R8
+     - The CPU count left out ramps, samples, faults and the build, and did not fit CI on two cores.
+     - major
+     - One start side for the mismatch bench, short searches, faults on short benches, timing written
+       down before corners are added.
+     - CPU times of one closed-loop run and of the whole CI run are recorded in the README.
+   * - R9
+     - The hold node reaches u_opt plus or minus 250 mV plus the dither, beyond the buffer's checked
+       range of 0.6 to 1.2 V.
+     - minor
+     - The buffer is checked at u = 0.55, 0.9 and 1.25 V.
+     - ``buffer_stability`` at every corner.
+   * - S1
+     - The reference phase codes had no agreed direction or tap table. With a 120 degree plant delay and
+       phase_sel = 01, a lead instead of a lag puts the reference 240 degrees from the metric and the
+       loop runs away, while every row with a fast plant still passes.
+     - major
+     - Each angle is the lag of the reference behind the dither at the hold node. The oscillator cell
+       holds the tap and polarity table for all six settings and the sequencer decodes phase_sel and
+       phase_inv to that table.
+     - ``oscillator`` measures the lag of all six settings (project row reference_phase, at most 20
+       degrees of error, where a wrong tap or polarity gives 60 or more).

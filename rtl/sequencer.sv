@@ -1,0 +1,103 @@
+// Slot sequencer, preset timer and static decodes of one drawtune channel.
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clk,          // 40 kHz, 50% duty
+    input  logic       rst_n,
+    input  logic       dec,          // comparator static output
+    input  logic [1:0] phase_sel,
+    input  logic       phase_inv,
+    input  logic [1:0] gain,
+    input  logic [1:0] lpf_tune,
+    output logic       az,
+    output logic       az_clamp,
+    output logic       strobe,
+    output logic       up,
+    output logic       down,
+    output logic       preset,
+    output logic [5:0] sel,          // one-hot, lag of 60 * index degrees
+    output logic [3:0] step,         // one-hot, 2.5 5 10 20 mV
+    output logic [3:0] tune          // one-hot, tune[0] nominal
+);
+
+    localparam int PRESET_PERIODS = 16;
+
+    // SLOT COUNTER
+    // rise_phase toggles on every rising edge and fall_phase follows it on the falling edge, so
+    // the pair counts the four half-clock slots in Gray code: S0 10, S1 11, S2 01, S3 00.
+    logic rise_phase;
+    logic fall_phase;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rise_phase <= 1'b0;
+        else        rise_phase <= ~rise_phase;
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) fall_phase <= 1'b0;
+        else        fall_phase <= rise_phase;
+
+    wire slot0 = rise_phase & ~fall_phase;
+    wire slot3 = ~rise_phase & ~fall_phase;
+
+    // PRESET TIMER
+    logic [4:0] periods;
+    logic       released;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            periods  <= '0;
+            released <= 1'b0;
+        end else if (!rise_phase && !released) begin
+            periods  <= periods + 5'd1;
+            released <= (periods == 5'(PRESET_PERIODS));
+        end
+
+    // DECISION REGISTER
+    // Loaded on the rising edge that ends S3, so the step in S0 uses the decision just latched.
+    logic step_up;
+    logic step_down;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            step_up   <= 1'b0;
+            step_down <= 1'b0;
+        end else if (!rise_phase) begin
+            step_up   <= released & dec;
+            step_down <= released & ~dec;
+        end else begin
+            step_up   <= 1'b0;
+            step_down <= 1'b0;
+        end
+
+    // STATIC DECODES
+    logic [2:0] lag_index;
+
+    always_comb begin
+        case (phase_sel)
+            2'd1:    lag_index = 3'd2;
+            2'd2:    lag_index = 3'd4;
+            default: lag_index = 3'd0;
+        endcase
+        if (phase_inv) lag_index = (lag_index == 3'd4) ? 3'd1 : lag_index + 3'd3;
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sel  <= 6'b000001;
+            step <= 4'b0010;
+            tune <= 4'b0001;
+        end else begin
+            sel  <= 6'b000001 << lag_index;
+            step <= 4'b0001 << gain;
+            tune <= 4'b0001 << lpf_tune;
+        end
+
+    // OUTPUTS
+    assign az       = rise_phase;
+    assign az_clamp = slot0;
+    assign strobe   = slot3;
+    assign up       = step_up & slot0;
+    assign down     = step_down & slot0;
+    assign preset   = ~released;
+
+endmodule

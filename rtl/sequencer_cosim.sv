@@ -1,0 +1,35 @@
+// Vector wrapper of the sequencer for ngspice d_cosim, which takes one input and one output vector.
+`timescale 1ns / 1ps
+
+module sequencer_cosim (
+    input  logic [9:0]  pins,      // clk rst_n dec phase_sel[1:0] phase_inv gain[1:0] lpf_tune[1:0]
+    output logic [19:0] controls   // az az_clamp strobe up down preset sel[5:0] step[3:0] tune[3:0]
+);
+
+    logic [19:0] core_controls;
+
+    sequencer core (
+        .clk       (pins[9]),
+        .rst_n     (pins[8]),
+        .dec       (pins[7]),
+        .phase_sel (pins[6:5]),
+        .phase_inv (pins[4]),
+        .gain      (pins[3:2]),
+        .lpf_tune  (pins[1:0]),
+        .az        (core_controls[19]),
+        .az_clamp  (core_controls[18]),
+        .strobe    (core_controls[17]),
+        .up        (core_controls[16]),
+        .down      (core_controls[15]),
+        .preset    (core_controls[14]),
+        .sel       (core_controls[13:8]),
+        .step      (core_controls[7:4]),
+        .tune      (core_controls[3:0])
+    );
+
+    // d_cosim sends an output only when it changes, and after an ngspice reset it keeps the
+    // values of the previous run while the analog side starts from zero. Holding every output
+    // but preset low during reset makes each static output change again once reset is released.
+    assign controls = pins[8] ? core_controls : 20'h04000;
+
+endmodule

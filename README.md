@@ -1,0 +1,75 @@
+# drawtune
+
+drawtune is one channel of a dither extremum-seeking controller on SKY130 (sky130_fd_pr, 1.8 V
+devices). It trims an actuator voltage u, for a deformable mirror or lens, to the maximum of a
+photodiode metric. A 10 kHz sinusoidal dither rides on u, its return in the metric is demodulated by
+a squared reference and low-pass filtered into a gradient estimate, and an auto-zeroed comparator
+takes its sign every 50 us. Each decision steps a charge pump on the hold capacitor, and a
+unity-gain buffer drives u. Every analog block runs in weak inversion from one 100 nA bench reference.
+
+```
+            +------------------------------------------------------------------+
+ iref ----->| bias ==> every block                                             |
+            | oscillator (3-stage Gm-R-C ring) --dither--> Cc ---+              |
+            |   | six-way phase switch -> squarer              |              |
+            |   v                                              v              |
+ metric_p ->| Cac -> multiplier (Gilbert, chopped) -> lowpass (3rd-order      |
+ metric_n ->| Cac ->                                  elliptic gm-C)          |
+            |                                          -> comparator (AZ)     |
+ clk ------>| sequencer (az, az_clamp, strobe, up, down, preset, decodes)      |
+ rst_n ---->|                                                 | dec           |
+ vpreset -->| 20 MOhm preset --> hold (Chold, charge pump) --> buffer ----------> u
+            +------------------------------------------------------------------+
+                                                  u -> plant (bench) -> metric
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make sim` | Builds the sequencer models, runs the closed-loop lock at tt (bench channel_lock) and plots u against time into doc/lock_tt.png |
+| `make test` | Builds everything, runs the pytest tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR |
+
+The project needs `signoff`, the sign-off tool installed on this machine kind, besides ngspice,
+Icarus Verilog, Verilator, Yosys, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy,
+matplotlib and pytest (.ci/run installs the Python packages). The last line of `signoff run` is the
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
+signoff/pending, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | One SPICE subcircuit a block, and the top cell drawtune.spice that joins them with the kit buffers of the logic outputs |
+| benches/ | Plain ngspice benches, the plant, the shared closed-loop deck channel.inc and its window measurements (measure.py) |
+| rtl/ | The sequencer in SystemVerilog, its d_cosim vector wrapper and the Yosys script for the gate netlist |
+| tools/ | gm/ID tables from kit sweeps, the gate-netlist to SPICE converter and the lock plot |
+| tests/ | pytest tests, their input cases and the planted faults |
+| doc/ | The review table, the notes on design failures and the plots |
+| signoff/ | The configuration, the copy of the locked limits and the pending list |
+
+## Simulation notes
+
+- The closed-loop benches run the sequencer RTL in ngspice's d_cosim through Verilator (built by
+  make with ngspice's vlnggen), not through Icarus. Icarus's library cannot start a second analysis in
+  one ngspice process, and every channel bench needs a DC sweep, two pre-runs and the closed loop per
+  start side. The RTL is also compiled by Icarus as a check. See doc/failures/cosim-restart.rst.
+- The plant's soft clamps are diode-connected kit transistors, not kit junction diodes, whose
+  models failed to converge at nA levels on megohm nodes (doc/failures/plant-junction-diodes.rst).
+  The plant's slope at 250 mV from the optimum is 0.72 to 0.80 at DC, below the 0.9 the plan
+  assumed, so the dither at u is about 74 mV.
+- Each channel bench sets the plant's output divider from two pre-runs through preset, the first at
+  the bench's own guess and the second at the proportional correction, and runs the closed loop at
+  the secant of the two, because the divider's tap impedance loads on the multiplier's coupling
+  capacitors. The closed loop then prints u_start_mv and j1_start_mv from its own preset interval,
+  and gives no err_mv unless J1 is within 3% of its target. The window measurements live in
+  benches/measure.py, which the benches call and the tests cover.
+- The closed-loop and power benches use reltol 3e-3, abstol 10 pA and gear integration. Block
+  benches keep the defaults.
+- The power bench runs the Yosys netlist of the sequencer in sky130_fd_sc_hd cells at transistor
+  level (build/rtl/sequencer_gates.spice, written by tools/gates_to_spice.py).
+- Noise is not simulated. ngspice devices are silent in transient, so no figure here includes noise.
