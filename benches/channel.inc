@@ -11,10 +11,11 @@
 .csparam vdd_v = {vdd}
 
 * SOLVER
-* reltol 3e-3 and a 10 pA abstol cut the run time by a third and moved u after a 1.5 ms
-* closed-loop run by 0.6 mV against the defaults, well inside the lock limits. Gear integration
-* keeps trapezoidal ringing on the squarer's femtofarad nodes from making false ref edges.
-.option reltol=3e-3 abstol=1e-11 method=gear
+* reltol 3e-3 and a 10 pA abstol cut the run time by a third, and over the first 2 ms of a lock at
+* tt u agreed within 2 mV with gear integration at default tolerances. Without rshunt these runs
+* stopped on a too small time step in the comparator's latch and hold nodes at 1.6 to 2.9 ms. The
+* 1 TOhm shunts leak 1 pA a node, 0.2 mV/ms on the 5 pF hold node.
+.option reltol=3e-3 abstol=1e-11 rshunt=1e12
 
 * SUPPLY, REFERENCE AND CLOCK
 * the supply ramp ends at 10 us, which is time zero of every figure
@@ -49,20 +50,25 @@ abridge_out [d_az d_az_clamp d_strobe d_up d_down d_preset d_sel5 d_sel4 d_sel3 
 Xdut vdd 0 iref metric_p metric_n vpreset u dec
 + az az_clamp strobe up down preset sel0 sel1 sel2 sel3 sel4 sel5
 + step0 step1 step2 step3 tune0 tune1 tune2 tune3 drawtune
-Xplant u metric_p metric_n 0 plant divider={divider}
+Xplant plant_in metric_p metric_n 0 plant divider={divider}
 
-* PLANT COPY FOR THE OPTIMUM
+* PLANT LINK
+* The optimum is swept on the same plant instance, so a mismatch sample's plant is judged against
+* its own optimum. During the DC sweep the plant hangs on the sweep source, and in every transient
+* on u. Both links are bench wires, not part of the channel.
+.param rlink=1e12 rsweep=1
+Rlink u plant_in {rlink}
+Rsweep sweep plant_in {rsweep}
 Vsweep sweep 0 0.9
-Xplant_dc sweep sweep_p sweep_n 0 plant divider=1
 
-.save v(u) v(metric_p) v(metric_n) v(xdut.ref) v(preset) v(sweep_p) v(sweep_n)
+.save v(u) v(metric_p) v(metric_n) v(xdut.ref) v(preset)
 
 .control
 set noaskquit
 
 * OPTIMUM
 dc vsweep 0.5 1.3 2m
-let jdc = v(sweep_p) - v(sweep_n)
+let jdc = v(metric_p) - v(metric_n)
 let slope = deriv(jdc)
 meas dc uopt when slope=0
 if uopt < 0.6 or uopt > 1.2
@@ -82,6 +88,8 @@ else
   set side_words = ( -1 )
 end
 
+alterparam rlink = 1
+alterparam rsweep = 1e12
 set wr_singlescale
 set wr_vecnames
 set vdd_s = "$&vdd_v"

@@ -50,9 +50,21 @@ def crossings(time, values, level, rising):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def debounce(edges):
+    """Drop rising edges that follow the previous kept one by under half the median period."""
+    if len(edges) < 3:
+        return edges
+    gap = 0.5 * numpy.median(numpy.diff(edges))
+    kept = [edges[0]]
+    for edge in edges[1:]:
+        if edge - kept[-1] >= gap:
+            kept.append(edge)
+    return numpy.array(kept)
+
+
 def last_period(time, reference, level, end):
     """The last full period of the reference, rising edge to rising edge, before end."""
-    edges = crossings(time, reference, level, rising=True)
+    edges = debounce(crossings(time, reference, level, rising=True))
     edges = edges[edges <= end]
     if len(edges) < 2:
         raise ValueError("fewer than two reference edges before the window end")

@@ -8,10 +8,11 @@
 .csparam vdd_v = {vdd}
 
 * SOLVER
-* reltol 3e-3 and a 10 pA abstol cut the run time by a third and moved u after a 1.5 ms
-* closed-loop run by 0.6 mV against the defaults, well inside the lock limits. Gear integration
-* keeps trapezoidal ringing on the squarer's femtofarad nodes from making false ref edges.
-.option reltol=3e-3 abstol=1e-11 method=gear
+* reltol 3e-3 and a 10 pA abstol cut the run time by a third, and over the first 2 ms of a lock at
+* tt u agreed within 2 mV with gear integration at default tolerances. Without rshunt these runs
+* stopped on a too small time step in the comparator's latch and hold nodes at 1.6 to 2.9 ms. The
+* 1 TOhm shunts leak 1 pA a node, 0.2 mV/ms on the 5 pF hold node.
+.option reltol=3e-3 abstol=1e-11 rshunt=1e12
 
 * SUPPLY, REFERENCE AND CLOCK
 * the bench reference and the plant's own references are excluded from the figure

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding
-below came with a failing case worked through the plan's own numbers. A second set of cases was
-later found by reading the plan and the specification, without simulation. The table keeps the
-failing case, its severity, the fix and the bench or run that now covers it. Figures quoted in
-the last column come from schematic runs at the corner named there.
+The architecture was reviewed before any design work (drawtune design review of the plan, findings
+R1 to R9). Each finding came with a failing case worked through the architecture's own numbers. A
+second set of cases came later from reading the architecture and the specification, without
+simulation (S1 below). The table keeps the failing case, its severity, the fix and the bench or run
+that now covers it.
 
 .. list-table::
    :header-rows: 1

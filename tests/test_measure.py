@@ -68,6 +68,16 @@ def test_window_is_the_last_period_before_release():
     assert stop == pytest.approx(0.75e-3, abs=1e-6)
 
 
+def test_a_glitch_on_the_reference_is_not_a_period():
+    time = numpy.arange(0, 1e-3, 0.1e-6)
+    ref = numpy.where((time % PERIOD) < PERIOD / 2, 0.0, VDD)
+    glitch = (time > 0.7012e-3) & (time < 0.7014e-3)
+    ref[glitch] = 0.0
+    start, stop = measure.last_period(time, ref, VDD / 2, 0.83e-3)
+    assert start == pytest.approx(0.65e-3, abs=0.5e-6)
+    assert stop == pytest.approx(0.75e-3, abs=0.5e-6)
+
+
 def test_falling_edges_are_not_taken_for_rising_ones():
     time = numpy.arange(0, 1e-3, 1e-6)
     ref = numpy.where((time % PERIOD) < 30e-6, VDD, 0.0)

@@ -1,7 +1,7 @@
 Unchopped Gilbert loads gave a large offset
 ===========================================
 
-With the loads after the quad left unchopped, as the plan had them, the random differential
+With the loads after the quad left unchopped, as the architecture had them, the random differential
 conductance of weak-inversion loads at the first filter node was as large as the termination. The
 path gain spread from 0.1 to 2 times nominal and the offset sigma was 1.1 mV referred to J1.
 

@@ -4,7 +4,7 @@ Dither grew by 29% when preset was released
 With preset asserted the dither at u was about 72 mV, and after release about 92 mV.
 
 Cause: the ring outputs sit on 40 MOhm loads, and through Cc the preset path looks like about
-54 MOhm at the driving output, so it loaded the ring while asserted. The plan took the ring output as
+54 MOhm at the driving output, so it loaded the ring while asserted. The architecture took the ring output as
 a stiff source.
 
 Fix: a pfet follower with its body tied to its source drives Cc from the stage 3 output. Its output

@@ -5,7 +5,7 @@ The first path offset run gave 2.27 mV at 3 sigma over 20 samples. In one sample
 decided 0 with +16 to +20 mV at its input while its neighbours decided 1, so the first flip of each
 ramp moved by up to 1 mV.
 
-Cause: wrong decisions of the latch at large inputs, seen with ngspice's default step control.
+Cause: the comparator's hold latch flipped between decisions (see the note on the hold latch).
 
-Fix: see the comparator note. The bench reads the first flip of each ramp, so it shows such errors
-directly.
+Fix: the comparator was changed. In the same sample the offset went from 1.5 mV to 0.53 mV. The bench
+reads the first flip of each ramp, so it shows any such error directly.

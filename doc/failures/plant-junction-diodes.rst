@@ -10,5 +10,5 @@ Cause: the diode models carry a series resistance scaled by area that is tiny ne
 megohm nodes of the plant, and they misbehave at nA currents in ngspice.
 
 Fix: the plant clamps are diode-connected kit transistors (an nfet for the rising branch and a pfet
-in its own well for the falling branch) in weak inversion, which give the exponential knee the plan
+in its own well for the falling branch) in weak inversion, which give the exponential knee the architecture
 wanted and converge at every point.

@@ -10,5 +10,5 @@ side. Putting both on sides above the optimum made the plant lopsided.
 
 Fix: the falling branch is clamped from below by a floor instead, so each side of the optimum has one
 sharp and one slow knee. The DC slopes are now 0.72 to 0.80 on both sides at tt. This is below the
-0.9 that the plan assumed, so the dither at u was raised to about 74 mV to keep J1 = 50 mV within
+0.9 that the architecture assumed, so the dither at u was raised to about 74 mV to keep J1 = 50 mV within
 reach (R1).

@@ -60,7 +60,7 @@ signoff/pending, which CI prints.
   start side. The RTL is also compiled by Icarus as a check. See doc/failures/cosim-restart.rst.
 - The plant's soft clamps are diode-connected kit transistors, not kit junction diodes, whose
   models failed to converge at nA levels on megohm nodes (doc/failures/plant-junction-diodes.rst).
-  The plant's slope at 250 mV from the optimum is 0.72 to 0.80 at DC, below the 0.9 the plan
+  The plant's slope at 250 mV from the optimum is 0.72 to 0.80 at DC, below the 0.9 that the architecture
   assumed, so the dither at u is about 74 mV.
 - Each channel bench sets the plant's output divider from two pre-runs through preset, the first at
   the bench's own guess and the second at the proportional correction, and runs the closed loop at
