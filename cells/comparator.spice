@@ -131,5 +131,20 @@ Cw_latch_n latch_n vss 5f
 * second stage output and the level line to the latch
 Cw_gain_out gain_out vss 3f
 Cw_level level vss 5f
+* short local routes inside the second stage, latch, keeper and output
+* Without them the closed-loop benches stopped on a too small time step at ss_cold.
+Cw_gain_mirror gain_mirror vss 2f
+Cw_gain_tail gain_tail vss 2f
+Cw_level_bar level_bar vss 2f
+Cw_latch_tail latch_tail vss 2f
+Cw_node_a node_a vss 2f
+Cw_node_b node_b vss 2f
+Cw_decide_a decide_a vss 2f
+Cw_decide_b decide_b vss 2f
+Cw_set_a set_a vss 1f
+Cw_set_b set_b vss 1f
+Cw_keep_high keep_high vss 2f
+Cw_keep_low keep_low vss 2f
+Cw_dec dec vss 5f
 
 .ends comparator

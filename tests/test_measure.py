@@ -35,20 +35,13 @@ def channel_trace(release=0.82e-3, end=1.2e-3, j1=0.05, phase=0.7, u_before=0.64
 
 # KNOWN ANSWERS
 
-def test_first_harmonic_of_a_known_tone(tmp_path):
+@pytest.mark.parametrize("tone, target, ratio", [(0.05, 0.05, 1.0), (0.02, 0.01, 0.5)])
+def test_first_harmonic_of_a_known_tone(tmp_path, tone, target, ratio):
     path = tmp_path / "prerun.txt"
-    write_trace(path, *channel_trace(j1=0.05))
-    j1, ratio = measure.prerun(str(path), 0.05, VDD)
-    assert j1 == pytest.approx(0.05, rel=0.002)
-    assert ratio == pytest.approx(1.0, rel=0.002)
-
-
-def test_ratio_scales_with_the_tone(tmp_path):
-    path = tmp_path / "prerun.txt"
-    write_trace(path, *channel_trace(j1=0.02))
-    j1, ratio = measure.prerun(str(path), 0.01, VDD)
-    assert j1 == pytest.approx(0.02, rel=0.002)
-    assert ratio == pytest.approx(0.5, rel=0.002)
+    write_trace(path, *channel_trace(j1=tone))
+    j1, next_ratio = measure.prerun(str(path), target, VDD)
+    assert j1 == pytest.approx(tone, rel=0.002)
+    assert next_ratio == pytest.approx(ratio, rel=0.002)
 
 
 def test_ratio_is_relative_to_the_divider_in_use(tmp_path):
