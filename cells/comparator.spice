@@ -32,15 +32,11 @@ XMtail tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4 ad=0.29 as=0.29 p
 * lvt pair at gm/ID near 27, for inputs down to 0.5 V
 XMin_p out_n gate_p tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMin_n out_p gate_n tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 12 MOhm loads, gain near 8 at the latch inputs
-XRload_p1 vdd load_p1 vss sky130_fd_pr__res_xhigh_po_0p35 l=525
-XRload_p2 load_p1 load_p2 vss sky130_fd_pr__res_xhigh_po_0p35 l=525
-XRload_p3 load_p2 load_p3 vss sky130_fd_pr__res_xhigh_po_0p35 l=525
-XRload_p4 load_p3 out_p vss sky130_fd_pr__res_xhigh_po_0p35 l=525
-XRload_n1 vdd load_n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=525
-XRload_n2 load_n1 load_n2 vss sky130_fd_pr__res_xhigh_po_0p35 l=525
-XRload_n3 load_n2 load_n3 vss sky130_fd_pr__res_xhigh_po_0p35 l=525
-XRload_n4 load_n3 out_n vss sky130_fd_pr__res_xhigh_po_0p35 l=525
+* 15.5 MOhm loads, gain near 8 at the latch inputs
+* 325 Ohm/sq poly with its linear model: a chain of xhigh poly here settled on a false solution with
+* out_p at -0.95 V in a closed-loop run at ss_cold, after which every decision was 1.
+XRload_p vdd out_p vss sky130_fd_pr__res_high_po w=0.35 l=15560
+XRload_n vdd out_n vss sky130_fd_pr__res_high_po w=0.35 l=15560
 
 * OFFSET STORAGE
 * about 100 fF each, top plate on the latch side

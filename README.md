@@ -25,7 +25,20 @@ unity-gain buffer drives u. Every analog block runs in weak inversion from one 1
 
 ## Results
 
+Every figure below comes from the schematic (no block is drawn yet) in the `signoff run` that
+`.ci/run` made on this revision, on a clean clone. Rows held at every corner give the worst of tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C, low R and C) and ff_hot (1.98 V, 70 C, high R and C). Rows
+not met, and parts not built yet, are listed with their reasons in signoff/pending.
+
 RESULTS_TABLE
+
+The closed loop at tt, as `make sim` plots it from the channel_lock run (schematic):
+
+![u against time at tt](doc/lock_tt.png)
+
+## Run time
+
+TIMING
 
 ## Using it
 
