@@ -90,6 +90,7 @@ end
 
 alterparam rlink = 1
 alterparam rsweep = 1e12
+set unset_sides = 0
 set wr_singlescale
 set wr_vecnames
 set vdd_s = "$&vdd_v"
@@ -134,6 +135,7 @@ foreach side $side_words
   let ratio = $divider_s
   if ratio > 1
     echo "note: side $side needs a divider above 1, no err_mv"
+    set unset_sides = 1
     continue
   end
 
@@ -149,5 +151,12 @@ foreach side $side_words
     echo "error: the closed-loop measurement failed"
     quit 1
   end
+end
+
+* A corner where one start side cannot be set up gives no figure, so its row cannot pass on the
+* other side alone.
+if $unset_sides = 1
+  echo "error: a start side could not be set up to its J1"
+  quit 1
 end
 .endc

@@ -30,7 +30,30 @@ Every figure below comes from the schematic (no block is drawn yet) in the `sign
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low R and C) and ff_hot (1.98 V, 70 C, high R and C). Rows
 not met, and parts not built yet, are listed with their reasons in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_typical (lock at tt, both sides) | at most 25 mV | 14.3 mV (8.7 mV other side) | tt | met |
+| lock (every corner, both sides) | at most 25 mV | 14.3 mV at tt, 5.4 mV at ff_hot, 13.7 mV on the upper side at ss_cold | all | not met: the lower side at ss_cold cannot be set to J1 = 50 mV (48.5 mV at full scale), so ss_cold gives no figure |
+| small_metric (10 mV, both sides) | at most 60 mV | 15.0 mV | ss_cold | met |
+| small_metric_mismatch (20 samples, lower side) | at most 60 mV | 18.0 mV | tt, sample 5 | met |
+| small_metric_3mv (stretch) | at most 60 mV | 3.7 mV | tt | met |
+| path_offset (20 samples, mean and 3 sigma) | within 1.5 mV | -1.29 mV | tt | met, comparator not yet extracted |
+| comparator_offset_raw (reported) | none | 2.61 mV sigma | tt | reported |
+| comparator_offset_residual (reported) | none | 1.20 mV sigma | tt | reported |
+| dither_purity | at least 40 dB | 55.7 dB | ss_cold | met |
+| frequency | 6.5 to 13.5 kHz | 7.10 to 12.33 kHz | ff_hot, ss_cold | met |
+| oscillator_startup | at most 1 ms | 0.151 ms | ff_hot | met |
+| buffer_stability | at least 60 deg | 70.2 deg | ss_cold | met |
+| power (u near 0.9 V) | at most 4 uW | 1.46 uW | tt | met |
+| model_agreement, sequencer_bench, sequencer_reset, sequencer slack and route | see the limits | none | | not built |
+| reference_phase (project row, six settings, preset asserted and released) | at most 20 deg | 13.5 deg | ss_cold | met |
+| dither_amplitude (project row, at u with preset asserted) | at least 57 mV | 73.9 mV | ss_cold | met |
+| lowpass_tune_purity (project row, every tune code) | at least 40 dB | 48.4 dB | ff_hot | met |
+| multiplier_offset (project row, 20 samples, reported) | none | -0.81 mV (mean and 3 sigma) | tt | reported |
+
+Each channel bench also prints u_opt_mv, u_start_mv and j1_start_mv for every start side. The
+planted fault (the buffer's Miller capacitor drawn 3 um wide instead of 30 um) is caught by
+buffer_stability.
 
 The closed loop at tt, as `make sim` plots it from the channel_lock run (schematic):
 
@@ -38,7 +61,18 @@ The closed loop at tt, as `make sim` plots it from the channel_lock run (schemat
 
 ## Run time
 
-TIMING
+One 5 ms closed-loop run at tt (the closed loop of channel_lock from the lower start side, one
+ngspice process on one core, schematic) took 158 s of CPU time, with 21,051 time points and 116,533
+Newton iterations. That is well over the 60 s that the architecture budgets, and over 90 s. The
+points cluster at the clock and sequencer edges (about 40 for each of the 10 edges of a decision).
+Looser solver tolerances (reltol 3e-3, abstol 10 pA) saved a third, fewer xhigh poly instances
+saved about a third of the rest, a larger time step cap saved nothing and gear integration cost
+40% more.
+
+A whole `.ci/run` on a clean clone took 22 minutes of wall time on 8 cores and 148 minutes of CPU time, so it
+is estimated at about 75 minutes on 2 cores, inside CI's 120 minutes but far from the 30-minute aim. The
+20 mismatch samples of channel_small_mm, at two pre-runs and one closed loop each, are the largest
+share.
 
 ## Using it
 
