@@ -69,8 +69,8 @@ Looser solver tolerances (reltol 3e-3, abstol 10 pA) saved a third, fewer xhigh 
 saved about a third of the rest, a larger time step cap saved nothing and gear integration cost
 40% more.
 
-A whole `.ci/run` on a clean clone took 22 minutes of wall time on 8 cores and 148 minutes of CPU time, so it
-is estimated at about 75 minutes on 2 cores, inside CI's 120 minutes but far from the 30-minute aim. The
+A whole `.ci/run` on a clean clone took 20 minutes of wall time on 8 cores and 137 minutes of CPU time, so it
+is estimated at about 70 minutes on 2 cores, inside CI's 120 minutes but far from the 30-minute aim. The
 20 mismatch samples of channel_small_mm, at two pre-runs and one closed loop each, are the largest
 share.
 
