@@ -62,7 +62,8 @@ The closed loop at tt, as `make sim` plots it from the channel_lock run (schemat
 ## Run time
 
 One 5 ms closed-loop run at tt (the closed loop of channel_lock from the lower start side, one
-ngspice process on one core, schematic) took 158 s of CPU time, with 21,051 time points and 116,533
+ngspice process on one core, schematic, measured with /usr/bin/time before the comparator's
+preamp loads became 325 Ohm/sq poly, while four other runs shared the machine) took 158 s of CPU time, with 21,051 time points and 116,533
 Newton iterations. That is well over the 60 s that the architecture budgets, and over 90 s. The
 points cluster at the clock and sequencer edges (about 40 for each of the 10 edges of a decision).
 Looser solver tolerances (reltol 3e-3, abstol 10 pA) saved a third, fewer xhigh poly instances
