@@ -96,6 +96,7 @@ XFBP gate_p gate_p tail_fp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.
 XFCP mirror_p mirror_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFDP gate_p mirror_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* same follower for gate_n
 XFT1N tail_fn_1 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFT2N tail_fn_2 ibias tail_fn_1 vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFT3N tail_fn_3 ibias tail_fn_2 vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
