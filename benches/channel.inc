@@ -4,7 +4,7 @@
 .include benches/plant.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vstart=0.65 divider=1
+.param vstart=0.65 divider=1 running=1
 .csparam jtarget_v = {jtarget}
 .csparam dguess_v = {dguess}
 .csparam sides_v = {sides}
@@ -15,16 +15,24 @@
 * tt u agreed within 2 mV with gear integration at default tolerances. Without rshunt these runs
 * stopped on a too small time step in the comparator's latch and hold nodes at 1.6 to 2.9 ms. The
 * 1 TOhm shunts leak 1 pA a node, 0.2 mV/ms on the 5 pF hold node.
-.option reltol=3e-3 abstol=1e-11 rshunt=1e12
+* Device bypass skips a transistor's model evaluation while its terminal voltages move less than
+* the convergence tolerance. Model evaluation was three quarters of the run time, and bypass
+* cut the run time by about 30% with the same time points.
+.option reltol=3e-3 abstol=1e-11 rshunt=1e12 bypass=1
 
 * SUPPLY, REFERENCE AND CLOCK
 * the supply ramp ends at 10 us, which is time zero of every figure
 vdd vdd 0 pwl(0 0 10u {vdd})
 Iref 0 iref 100n
-Vclk clk_src 0 pulse(0 {vdd} 22.5u 100n 100n 12.4u 25u)
+* The pre-runs hold the clock and rst_n low (running = 0), so the logic stays in reset with preset
+* asserted and no edges reach the analog blocks.
+Vclk clk_src 0 pulse(0 {vdd*running} 22.5u 100n 100n 12.4u 25u)
 Rclk clk_src clk 1k
-Vrst rst_src 0 pwl(0 0 30u 0 30.1u {vdd})
+Vrst rst_src 0 pwl(0 0 30u 0 30.1u {vdd*running})
 Rrst rst_src rst_n 1k
+* blank clears the logic outputs held over from the previous run of the deck
+Vblank blank_src 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
+Rblank blank_src blank 1k
 
 * STATIC PINS
 * phase_sel 00, phase_inv 0, gain 01 (5 mV a decision), lpf_tune 00
@@ -33,10 +41,10 @@ Vhigh pin_high 0 {vdd}
 Vpreset vpreset 0 {vstart}
 
 * LOGIC
-abridge_in [clk rst_n dec pin_low pin_low pin_low pin_low pin_high pin_low pin_low]
-+ [d_clk d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0] bridge_in
+abridge_in [blank clk rst_n dec pin_low pin_low pin_low pin_low pin_high pin_low pin_low]
++ [d_blank d_clk d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
-asequencer [d_clk d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0]
+asequencer [d_blank d_clk d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0]
 + [d_az d_az_clamp d_strobe d_up d_down d_preset d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
 + d_step3 d_step2 d_step1 d_step0 d_tune3 d_tune2 d_tune1 d_tune0o] sequencer
 .model sequencer d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so"
@@ -65,6 +73,10 @@ Vsweep sweep 0 0.9
 
 .control
 set noaskquit
+* XSPICE lowers trtol to 1 for the whole circuit once it holds a code model. The default of 7
+* cut the time points of a closed loop by a third, and the dither frequency and amplitude at u
+* moved by under 0.5%.
+set xtrtol=7
 
 * OPTIMUM
 dc vsweep 0.5 1.3 2m
@@ -98,21 +110,26 @@ set tail = ".txt"
 
 foreach side $side_words
 
-* PRE-RUNS THROUGH PRESET
+* PRE-RUNS IN RESET
 * The divider is not linear because its tap impedance drives Cac. The first run is at the deck's
-* own guess, the second at the proportional correction, and the closed loop at the secant of both.
+* own guess, the next at the proportional correction and the last at the secant, and the closed
+* loop runs at the secant of the last two. J1 is read over the last dither period before 0.8475 ms,
+* where preset falls in the closed loop (rst_n rises at 30 us and preset holds for 16 decisions).
+* In reset the logic is still, so a pre-run costs about a fifth of the same time in the loop.
+* The closed loop measures its own J1 over its preset interval and judges only within 3% of the
+* target.
   let ustart = $uopt_s + $side*0.25
   alterparam vstart = $&ustart
+  alterparam running = 0
   set divider_s = "$&dguess_v"
   set previous_s = ""
-  foreach pass 1 2
+  foreach pass 1 2 3
     alterparam divider = $divider_s
     reset
-    tran 1u 0.87m 0 2u
-    let ref = v(xdut.ref)
+    tran 1u 0.85m 0 2u
     let metric = v(metric_p) - v(metric_n)
-    wrdata prerun_side$side$tail preset ref metric u
-    shell python3 $ROOT/benches/measure.py prerun prerun_side$side$tail $jtarget_s $vdd_s $divider_s ratio_side$side$tail $previous_s
+    wrdata prerun_side$side$tail preset metric u
+    shell python3 $ROOT/benches/measure.py prerun prerun_side$side$tail $jtarget_s $vdd_s 0.8475e-3 $divider_s ratio_side$side$tail $previous_s
     if $shellstatus > 0
       echo "error: the pre-run measurement failed"
       quit 1
@@ -138,9 +155,11 @@ foreach side $side_words
     set unset_sides = 1
     continue
   end
+  echo "divider = $divider_s"
 
 * CLOSED LOOP
   alterparam divider = $divider_s
+  alterparam running = 1
   reset
   tran 1u 5.01m 0 2u
   let ref = v(xdut.ref)

@@ -43,7 +43,6 @@ Rmn metric_n_src metric_n 10k
 Vref ref_src 0 {vdd}
 Rref ref_src ref 10k
 Rrefb 0 refb 10k
-Rpreset 0 preset 10k
 * each line sits at vdd or vss through 10 kOhm, the other resistor is open
 Vtune tune_high 0 {vdd}
 Rh0 tune_high tune0 10k
@@ -59,7 +58,7 @@ Rl3 0 tune3 10k
 * The transfer is read from the metric pair gates, behind the coupling capacitors, so
 * their high-pass does not colour the ratio while every capacitance on the first node,
 * including the multiplier output loads, stays in it.
-Xmul vdd 0 ib_mul metric_p metric_n ref refb preset mul_p mul_n multiplier
+Xmul vdd 0 ib_mul metric_p metric_n ref refb mul_p mul_n multiplier
 Xlpf vdd 0 ib_lpf mul_p mul_n tune0 tune1 tune2 tune3 out_p out_n lowpass
 * comparator preamp gates and the route to them
 Cw_out_p out_p 0 40f

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Window measurements of the closed-loop channel benches.
 
-prerun: the first harmonic of the metric over the last dither period before release, and the
+prerun: the first harmonic of the metric over the last dither period before a given time, and the
 divider ratio that scales it to the target. closed: u_start_mv, j1_start_mv and err_mv.
 """
 import argparse
@@ -71,6 +71,36 @@ def last_period(time, reference, level, end):
     return edges[-2], edges[-1]
 
 
+def dither_period(time, values, end, span):
+    """The last full period of a dither before end, from rising crossings of its mean over span.
+
+    A crossing counts only where the dither comes from below a band of a fifth of its swing
+    around the mean and goes on above it, so ripple at the mean is not taken for a period.
+    """
+    inside = (time >= end - span) & (time <= end)
+    if numpy.count_nonzero(inside) < 3:
+        raise ValueError("no samples in the dither window")
+    window_time = time[inside]
+    window = values[inside]
+    level = numpy.mean(window)
+    band = 0.2 * (numpy.max(window) - numpy.min(window)) / 2
+    if band <= 0:
+        raise ValueError("no dither in the window")
+    state = numpy.zeros(len(window), dtype=int)
+    state[window < level - band] = -1
+    state[window > level + band] = 1
+    edges = []
+    for index in numpy.nonzero((window[:-1] < level) & (window[1:] >= level))[0]:
+        before = state[:index + 1][state[:index + 1] != 0]
+        after = state[index + 1:][state[index + 1:] != 0]
+        if len(before) and len(after) and before[-1] == -1 and after[0] == 1:
+            share = (level - window[index]) / (window[index + 1] - window[index])
+            edges.append(window_time[index] + share * (window_time[index + 1] - window_time[index]))
+    if len(edges) < 2:
+        raise ValueError("fewer than two dither crossings before the window end")
+    return edges[-2], edges[-1]
+
+
 def resample(time, values, start, stop, points=2000):
     grid = numpy.linspace(start, stop, points + 1)
     return grid, numpy.interp(grid, time, values)
@@ -108,11 +138,15 @@ def next_divider(target, divider, j1, previous=None):
     return divider * target / j1
 
 
-def prerun(path, target, vdd, divider=1.0, previous=None):
-    """J1 before release at this divider, and the divider that scales it to the target."""
-    trace = read_trace(path, ["preset", "ref", "metric", "u"])
-    level = vdd / 2
-    start, stop = last_period(trace["time"], trace["ref"], level, release_time(trace, level))
+def prerun(path, target, vdd, end, divider=1.0, previous=None):
+    """J1 at this divider over the last dither period at u before end, and the divider for the target."""
+    trace = read_trace(path, ["preset", "metric", "u"])
+    if trace["time"][-1] < end:
+        raise ValueError("the pre-run ends before its window")
+    start, stop = dither_period(trace["time"], trace["u"], end, 4e-4)
+    held = (trace["time"] >= start) & (trace["time"] <= stop)
+    if numpy.any(trace["preset"][held] < vdd / 2):
+        raise ValueError("preset is not asserted over the pre-run window")
     j1 = first_harmonic(trace["time"], trace["metric"], start, stop)
     if j1 <= 0:
         raise ValueError("no metric first harmonic")
@@ -142,6 +176,7 @@ def main(argv=None):
     first.add_argument("trace")
     first.add_argument("target", type=float)
     first.add_argument("vdd", type=float)
+    first.add_argument("end", type=float)
     first.add_argument("divider", type=float)
     first.add_argument("ratio_file")
     first.add_argument("previous", nargs="*", type=float, help="divider and J1 of the run before")
@@ -157,7 +192,7 @@ def main(argv=None):
         if len(args.previous) not in (0, 2):
             parser.error("previous takes a divider and its J1")
         previous = tuple(args.previous) if args.previous else None
-        j1, ratio = prerun(args.trace, args.target, args.vdd, args.divider, previous)
+        j1, ratio = prerun(args.trace, args.target, args.vdd, args.end, args.divider, previous)
         with open(args.ratio_file, "w") as handle:
             handle.write(f"{ratio:.6g}\n{j1:.6g}\n")
         print(f"prerun: J1 {1e3 * j1:.3f} mV at divider {args.divider:.4f}, next divider {ratio:.4f}")

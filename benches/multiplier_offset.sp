@@ -28,9 +28,7 @@ Rmp metric_p_src metric_p 10k
 Rmn metric_n_src metric_n 10k
 
 * CONTROLS
-* preset for the first 0.3 ms, nominal tune
-Vpreset preset_src 0 pwl(0 {vdd} 0.3m {vdd} 0.3001m 0)
-Rpreset preset_src preset 10k
+* nominal tune
 Vtune tune_high 0 {vdd}
 Rt0 tune_high tune0 10k
 Rt1 0 tune1 10k
@@ -38,7 +36,7 @@ Rt2 0 tune2 10k
 Rt3 0 tune3 10k
 
 * DEVICES UNDER TEST
-Xmul vdd 0 ib_mul metric_p metric_n ref refb preset mul_p mul_n multiplier
+Xmul vdd 0 ib_mul metric_p metric_n ref refb mul_p mul_n multiplier
 Xlpf vdd 0 ib_lpf mul_p mul_n tune0 tune1 tune2 tune3 out_p out_n lowpass
 * comparator preamp gates and the route to them
 Cw_out_p out_p 0 40f

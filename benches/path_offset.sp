@@ -20,17 +20,15 @@ Vcp ib_cp vdd 0
 Vbuf ib_buf vdd 0
 
 * SLOT CLOCKS
-* S0 az and az_clamp, S1 az, S2 idle, S3 strobe, 12.5 us a slot; preset for the first 0.8 ms
+* S0 az and az_clamp, S1 az, S2 idle, S3 strobe, 12.5 us a slot
 Vaz az_src 0 pulse(0 {vdd} 50u 2n 2n 24.998u 50u)
 Vclamp clamp_src 0 pulse(0 {vdd} 50u 2n 2n 12.498u 50u)
 Vstrobe strobe_src 0 pulse(0 {vdd} 87.5u 2n 2n 12.498u 50u)
-Vpreset preset_src 0 pwl(0 0 10u {vdd} 0.8m {vdd} 0.80001m 0)
 Vtune tune_src 0 {vdd}
 Vlow low 0 0
 Xdaz az_src 0 0 vdd vdd az sky130_fd_sc_hd__buf_1
 Xdclamp clamp_src 0 0 vdd vdd az_clamp sky130_fd_sc_hd__buf_1
 Xdstrobe strobe_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_1
-Xdpreset preset_src 0 0 vdd vdd preset sky130_fd_sc_hd__buf_1
 Xdtune tune_src 0 0 vdd vdd tune0 sky130_fd_sc_hd__buf_1
 
 * REFERENCE
@@ -49,7 +47,7 @@ Rp tone_p metric_p {rsource}
 Rn tone_n metric_n {rsource}
 
 * PATH
-Xmul vdd 0 ib_mul metric_p metric_n ref refb preset product_p product_n multiplier
+Xmul vdd 0 ib_mul metric_p metric_n ref refb product_p product_n multiplier
 Xlpf vdd 0 ib_lpf product_p product_n tune0 low low low gradient_p gradient_n lowpass
 Xcmp vdd 0 ib_cmp gradient_p gradient_n az az_clamp strobe dec comparator
 

@@ -6,9 +6,18 @@
 XCu u vss sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 XRu u vss vss sky130_fd_pr__res_xhigh_po_0p35 l={10e6/7385}
 
-* REFERENCES
-Vclamp clamp vss 0.4
-Vfloor floor vss 1.6
+* KNEE REFERENCES
+* The clamp and floor levels come through replicas of the branch diodes at 1000 times their
+* size and current, so each branch's knee, where its diode carries 9 nA and its slope is near
+* half, stays at the same u at every corner. With fixed levels the two knees moved apart with
+* the thresholds, and the slope 250 mV from the optimum fell to 0.65 at ss_cold. The levels give
+* a clamp of 0.4 V and a floor of 1.6 V at tt.
+Vrise_knee rise_knee vss 0.823
+XDrise_replica rise_knee rise_knee clamp vss sky130_fd_pr__nfet_01v8 W=20 L=1 m=1000 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Iclamp clamp vss 9u
+Vfall_knee fall_knee vss 0.875
+XDfall_replica fall_knee fall_knee floor floor sky130_fd_pr__pfet_01v8 W=20 L=1 m=1000 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Ifloor vss floor 9u
 
 * RISING BRANCH
 * follows u below the clamp knee and flattens above it

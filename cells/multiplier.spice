@@ -1,6 +1,6 @@
 * multiplier: chopped Gilbert cell, pfet metric pair switched by the squared reference
 
-.subckt multiplier vdd vss ibias metric_p metric_n ref refb preset out_p out_n
+.subckt multiplier vdd vss ibias metric_p metric_n ref refb out_p out_n
 
 * BIAS
 * 10 nA diode, weak inversion at L = 8 um
@@ -110,10 +110,10 @@ XFBN gate_n gate_n tail_fn vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.
 XFCN mirror_n mirror_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFDN gate_n mirror_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PRESET
-* preset drives nothing here. The followers settle the coupled nodes with a time constant near
-* 110 us, seven times within the 0.8 ms preset, and any stronger hold during preset would load the
-* metric pins through Cac while J1 is measured.
+* NO PRESET HOLD
+* The coupled nodes are not held during preset. The followers settle them with a time constant
+* near 110 us, seven times within the 0.8 ms preset, and a stronger hold would load the metric
+* pins through Cac while J1 is measured.
 
 * WIRE ESTIMATES
 * pair drains to the quad, and the reference lines across the quad

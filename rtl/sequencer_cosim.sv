@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sequencer_cosim (
-    input  logic [9:0]  pins,      // clk rst_n dec phase_sel[1:0] phase_inv gain[1:0] lpf_tune[1:0]
+    input  logic [10:0] pins,      // blank clk rst_n dec phase_sel[1:0] phase_inv gain[1:0] lpf_tune[1:0]
     output logic [19:0] controls   // az az_clamp strobe up down preset sel[5:0] step[3:0] tune[3:0]
 );
 
@@ -28,8 +28,9 @@ module sequencer_cosim (
     );
 
     // d_cosim sends an output only when it changes, and after an ngspice reset it keeps the
-    // values of the previous run while the analog side starts from zero. Holding every output
-    // but preset low during reset makes each static output change again once reset is released.
-    assign controls = pins[8] ? core_controls : 20'h04000;
+    // values of the previous run while the analog side starts from zero. The bench holds blank
+    // high for the first microsecond of every run, so every output that is high afterwards
+    // changes again. Every output but preset is held low during reset.
+    assign controls = pins[10] ? 20'h00000 : pins[8] ? core_controls : 20'h04000;
 
 endmodule

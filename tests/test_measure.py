@@ -12,6 +12,7 @@ import measure  # noqa: E402
 
 VDD = 1.8
 PERIOD = 100e-6
+END = 0.8e-3
 
 
 def write_trace(path, time, columns, names=("preset", "ref", "metric", "u")):
@@ -39,7 +40,7 @@ def channel_trace(release=0.82e-3, end=1.2e-3, j1=0.05, phase=0.7, u_before=0.64
 def test_first_harmonic_of_a_known_tone(tmp_path, tone, target, ratio):
     path = tmp_path / "prerun.txt"
     write_trace(path, *channel_trace(j1=tone))
-    j1, next_ratio = measure.prerun(str(path), target, VDD)
+    j1, next_ratio = measure.prerun(str(path), target, VDD, END)
     assert j1 == pytest.approx(tone, rel=0.002)
     assert next_ratio == pytest.approx(ratio, rel=0.002)
 
@@ -47,7 +48,7 @@ def test_first_harmonic_of_a_known_tone(tmp_path, tone, target, ratio):
 def test_ratio_is_relative_to_the_divider_in_use(tmp_path):
     path = tmp_path / "prerun.txt"
     write_trace(path, *channel_trace(j1=0.012))
-    j1, ratio = measure.prerun(str(path), 0.01, VDD, divider=0.25)
+    j1, ratio = measure.prerun(str(path), 0.01, VDD, END, divider=0.25)
     assert j1 == pytest.approx(0.012, rel=0.002)
     assert ratio == pytest.approx(0.25 * 0.01 / 0.012, rel=0.002)
 
@@ -117,7 +118,7 @@ def test_missing_vector_fails(tmp_path):
     time, columns = channel_trace()
     write_trace(path, time, columns, names=("preset", "ref", "metric"))
     with pytest.raises(ValueError):
-        measure.prerun(str(path), 0.05, VDD)
+        measure.prerun(str(path), 0.05, VDD, END)
 
 
 def test_short_row_fails(tmp_path):
@@ -126,28 +127,77 @@ def test_short_row_fails(tmp_path):
     with open(path, "a") as handle:
         handle.write("1.3e-3 0.0 1.8\n")
     with pytest.raises(ValueError):
-        measure.prerun(str(path), 0.05, VDD)
+        measure.prerun(str(path), 0.05, VDD, END)
 
 
 def test_empty_file_fails(tmp_path):
     path = tmp_path / "prerun.txt"
     path.write_text("")
     with pytest.raises(ValueError):
-        measure.prerun(str(path), 0.05, VDD)
+        measure.prerun(str(path), 0.05, VDD, END)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
-        measure.prerun(str(tmp_path / "absent.txt"), 0.05, VDD)
+        measure.prerun(str(tmp_path / "absent.txt"), 0.05, VDD, END)
 
 
 def test_no_release_fails(tmp_path):
-    path = tmp_path / "prerun.txt"
-    time, columns = channel_trace()
+    path = tmp_path / "closed.txt"
+    time, columns = channel_trace(end=5.2e-3)
     columns["preset"] = numpy.full_like(time, VDD)
     write_trace(path, time, columns)
     with pytest.raises(ValueError):
-        measure.prerun(str(path), 0.05, VDD)
+        measure.closed(str(path), 0.05, VDD, 0.9, 5.01e-3)
+
+
+def test_dither_window_is_the_last_period_before_its_end():
+    time = numpy.arange(0, 1e-3, 1e-6)
+    dither = 0.65 + 0.07 * numpy.sin(2 * math.pi * time / PERIOD)
+    start, stop = measure.dither_period(time, dither, 0.83e-3, 4e-4)
+    assert start == pytest.approx(0.7e-3, abs=1e-6)
+    assert stop == pytest.approx(0.8e-3, abs=1e-6)
+
+
+def test_dither_window_takes_rising_crossings_only():
+    time = numpy.arange(0, 1e-3, 1e-6)
+    dither = 0.65 - 0.07 * numpy.sin(2 * math.pi * time / PERIOD)
+    start, stop = measure.dither_period(time, dither, 0.83e-3, 4e-4)
+    assert start == pytest.approx(0.65e-3, abs=1e-6)
+    assert stop == pytest.approx(0.75e-3, abs=1e-6)
+
+
+def test_ripple_at_the_mean_is_not_a_period():
+    time = numpy.arange(0, 1e-3, 0.2e-6)
+    dither = 0.65 + 0.07 * numpy.sin(2 * math.pi * time / PERIOD)
+    dither += 0.004 * numpy.sin(2 * math.pi * time / 2e-6)
+    start, stop = measure.dither_period(time, dither, 0.83e-3, 4e-4)
+    assert stop - start == pytest.approx(PERIOD, rel=0.01)
+
+
+def test_prerun_without_preset_fails(tmp_path):
+    path = tmp_path / "prerun.txt"
+    time, columns = channel_trace()
+    columns["preset"] = numpy.zeros_like(time)
+    write_trace(path, time, columns)
+    with pytest.raises(ValueError):
+        measure.prerun(str(path), 0.05, VDD, END)
+
+
+def test_flat_dither_fails(tmp_path):
+    path = tmp_path / "prerun.txt"
+    time, columns = channel_trace()
+    columns["u"] = numpy.full_like(time, 0.65)
+    write_trace(path, time, columns)
+    with pytest.raises(ValueError):
+        measure.prerun(str(path), 0.05, VDD, END)
+
+
+def test_prerun_shorter_than_its_window_fails(tmp_path):
+    path = tmp_path / "prerun.txt"
+    write_trace(path, *channel_trace(end=0.7e-3))
+    with pytest.raises(ValueError):
+        measure.prerun(str(path), 0.05, VDD, END)
 
 
 def test_run_shorter_than_the_judging_time_fails(tmp_path):
