@@ -10,12 +10,12 @@ XRu u vss vss sky130_fd_pr__res_xhigh_po_0p35 l={10e6/7385}
 * The clamp and floor levels come through replicas of the branch diodes at 1000 times their
 * size and current, so each branch's knee, where its diode carries 9 nA and its slope is near
 * half, stays at the same u at every corner. With fixed levels the two knees moved apart with
-* the thresholds, and the slope 250 mV from the optimum fell to 0.65 at ss_cold. The levels give
-* a clamp of 0.4 V and a floor of 1.6 V at tt.
-Vrise_knee rise_knee vss 0.823
+* the thresholds, and the slope 250 mV from the optimum fell to 0.65 at ss_cold. The levels put
+* the optimum near 0.9 V, with a clamp near 0.38 V and a floor near 1.58 V at tt.
+Vrise_knee rise_knee vss 0.798
 XDrise_replica rise_knee rise_knee clamp vss sky130_fd_pr__nfet_01v8 W=20 L=1 m=1000 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Iclamp clamp vss 9u
-Vfall_knee fall_knee vss 0.875
+Vfall_knee fall_knee vss 0.850
 XDfall_replica fall_knee fall_knee floor floor sky130_fd_pr__pfet_01v8 W=20 L=1 m=1000 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Ifloor vss floor 9u
 
@@ -30,11 +30,13 @@ XRfall u fall vss sky130_fd_pr__res_xhigh_po_0p35 l={4e6/7385}
 XDfall fall fall floor floor sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * OUTPUT DIVIDER
-* 80 MOhm on each side, so the branches see the same load whatever the tap
+* 40 MOhm on each side, so the branches see the same load whatever the tap. The tap's source
+* resistance, 40 MOhm d (1 - d), drives the multiplier's coupling capacitors and costs J1 at
+* 10 kHz, so the divider is not larger.
 * xhigh poly keeps the parasitic capacitance of these long resistors off the 10 kHz signal
-XRtop_p rise metric_p vss sky130_fd_pr__res_xhigh_po_0p35 l={max(80e6*(1-divider),1e4)/7385}
-XRbot_p metric_p vss vss sky130_fd_pr__res_xhigh_po_0p35 l={max(80e6*divider,1e4)/7385}
-XRtop_n fall metric_n vss sky130_fd_pr__res_xhigh_po_0p35 l={max(80e6*(1-divider),1e4)/7385}
-XRbot_n metric_n vss vss sky130_fd_pr__res_xhigh_po_0p35 l={max(80e6*divider,1e4)/7385}
+XRtop_p rise metric_p vss sky130_fd_pr__res_xhigh_po_0p35 l={max(40e6*(1-divider),1e4)/7385}
+XRbot_p metric_p vss vss sky130_fd_pr__res_xhigh_po_0p35 l={max(40e6*divider,1e4)/7385}
+XRtop_n fall metric_n vss sky130_fd_pr__res_xhigh_po_0p35 l={max(40e6*(1-divider),1e4)/7385}
+XRbot_n metric_n vss vss sky130_fd_pr__res_xhigh_po_0p35 l={max(40e6*divider,1e4)/7385}
 
 .ends plant

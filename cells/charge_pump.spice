@@ -101,9 +101,9 @@ XMpreset_n hold preset preset_end vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0
 XMpreset_p hold preset_bar preset_end vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * HOLD CAPACITOR
-* 0.39 pF, top plate on hold. With Cc it makes 4.9 pF, which sets the step and the preset time
+* 0.2 pF, top plate on hold. With Cc it makes 4.9 pF, which sets the step and the preset time
 * constant, and the share that Cc takes of it sets the dither at u.
-XChold hold vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XChold hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * WIRE ESTIMATES
 * hold runs to the buffer input and to Cc in the oscillator

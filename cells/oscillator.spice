@@ -49,9 +49,9 @@ XR3N out3n vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6600
 * pfet with its own well, gm/ID 22 at 67 nA
 XFS drive ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XF vss out3p drive drive sky130_fd_pr__pfet_01v8 W=36 L=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* Cc, 4.4 pF, 0.9 of the 4.9 pF on the hold node, so the dither at u is near 95 mV and J1 = 50 mV
-* is reached with the plant's divider under 0.9 at every corner (plant slope near 0.7 at 10 kHz)
-XCC hold drive sky130_fd_pr__cap_mim_m3_1 w=46.8 l=46.8
+* Cc, 4.6 pF, 0.94 of the 4.9 pF on the hold node, so the dither at u is near 100 mV and J1 = 50 mV
+* is reached with the plant's divider well under 0.9 at every corner (plant slope near 0.7 at 10 kHz)
+XCC hold drive sky130_fd_pr__cap_mim_m3_1 w=47.8 l=47.8
 
 * TIMING CAPACITORS
 XCT1P out1p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
