@@ -12,7 +12,9 @@
 * tt u agreed within 2 mV with gear integration at default tolerances. Without rshunt these runs
 * stopped on a too small time step in the comparator's latch and hold nodes at 1.6 to 2.9 ms. The
 * 1 TOhm shunts leak 1 pA a node, 0.2 mV/ms on the 5 pF hold node.
-.option reltol=3e-3 abstol=1e-11 rshunt=1e12
+* KLU ran this deck in 252 s of CPU instead of 464 s with the same power within 1%, because the
+* gate netlist makes the matrix large and sparse.
+.option reltol=3e-3 abstol=1e-11 rshunt=1e12 klu
 
 * SUPPLY, REFERENCE AND CLOCK
 * the bench reference and the plant's own references are excluded from the figure
