@@ -3,9 +3,11 @@
 .subckt charge_pump vdd vss ibias up down step0 step1 step2 step3 preset vpreset hold
 
 * REFERENCE
+* mult = m gives a group of m fingers the mismatch of m separate fingers. With m alone the kit
+* draws one finger's mismatch for the whole group.
 * gm/ID near 21 at 1 nA a finger, L = 2 um for output resistance (gm/gds near 700)
 * Every leg uses this same finger because narrow pfets carry up to twice their width share here.
-XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=10 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=10 mult=10 ad=0.70 as=0.70 pd=5.38 ps=5.38
 
 * CONTROL COMPLEMENTS
 XMinv_up_n up_bar up vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -88,7 +90,7 @@ XMdown_off dump down_bar down_sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=
 * The off branches run into dump, which tracks hold, so the source nodes barely move when the
 * current is steered and little charge is shared with hold. The tail is twice the step current,
 * so the follower can always absorb the one unbalanced branch.
-XMtail follower_tail down_reference vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail follower_tail down_reference vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfollow_in follower_mirror hold follower_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfollow_out dump dump follower_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMload_diode follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

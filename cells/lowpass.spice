@@ -3,16 +3,18 @@
 .subckt lowpass vdd vss ibias in_p in_n tune0 tune1 tune2 tune3 out_p out_n
 
 * TUNED REFERENCE
+* mult = m gives a group of m fingers the mismatch of m separate fingers. With m alone the kit
+* draws one finger's mismatch for the whole group.
 * Each code switches in a diode of 28, 26, 30 or 25 units, which scales every tail by
 * 1.00, 1.08, 0.93 or 1.12. Whole units are used because pfets near W = 1 um do not
 * scale with width. The switch sits in the drain, so its drop stays off the gate line.
-XD0 diode_0 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD0 diode_0 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=28 mult=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XW0 diode_0 tune0 ibias vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD1 diode_1 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD1 diode_1 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=26 mult=26 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XW1 diode_1 tune1 ibias vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD2 diode_2 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2 diode_2 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=30 mult=30 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XW2 diode_2 tune2 ibias vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD3 diode_3 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD3 diode_3 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XW3 diode_3 tune3 ibias vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TRANSCONDUCTORS
@@ -21,27 +23,27 @@ XW3 diode_3 tune3 ibias vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd
 * inductor capacitor is scaled up to match.
 
 * inductor current into the first node
-XTA tail_a ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTA tail_a ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA in_p lc_p tail_a vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNA in_n lc_n tail_a vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * first node onto the inductor node
-XTB tail_b ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTB tail_b ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB lc_n in_p tail_b vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNB lc_p in_n tail_b vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * output onto the inductor node
-XTC tail_c ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTC tail_c ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPC lc_p out_p tail_c vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNC lc_n out_n tail_c vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * inductor current into the output
-XTD tail_d ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTD tail_d ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD out_n lc_p tail_d vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XND out_p lc_n tail_d vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * load termination
-XTT tail_t ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTT tail_t ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT out_p out_p tail_t vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNT out_n out_n tail_t vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 

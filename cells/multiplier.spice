@@ -7,8 +7,10 @@
 XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL
+* mult = m gives a group of m fingers the mismatch of m separate fingers. With m alone the kit
+* draws one finger's mismatch for the whole group.
 * 50 nA, five unit copies of the diode
-XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * METRIC PAIR
 * weak inversion at 25 nA a side, L = 8 um so its output conductance does not shunt the
@@ -45,7 +47,7 @@ XLN2A load_4 out_n xln2_1 vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 p
 XLN2B xln2_1 out_n xln2_2 vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN2C xln2_2 out_n shift vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt diode lifts the outputs to the level of the lowpass nodes
-XLS shift shift vss vss sky130_fd_pr__nfet_01v8_lvt W=4.2 L=8 m=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XLS shift shift vss vss sky130_fd_pr__nfet_01v8_lvt W=4.2 L=8 m=4 mult=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
 * drain switches, ref high: load_1 and load_4 on out_p, load_2 and load_3 on out_n
 XC1 out_p refb load_1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC2 out_n refb load_2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,7 +78,7 @@ XMV8 vb ibias vb_7 vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 p
 XMD1A vb vb vb_1d vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD1B vb_1d vb vb_2d vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD1C vb_2d vb vb_shift vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2 vb_shift vb_shift vss vss sky130_fd_pr__nfet_01v8_lvt W=4.2 L=8 m=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XMD2 vb_shift vb_shift vss vss sky130_fd_pr__nfet_01v8_lvt W=4.2 L=8 m=4 mult=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
 
 * COUPLING FOLLOWERS
 * Each gate is held at vb by a follower whose output conductance is the gm of one input

@@ -3,28 +3,30 @@
 .subckt oscillator vdd vss ibias sel0 sel1 sel2 sel3 sel4 sel5 hold ref refb
 
 * BIAS
+* mult = m gives a group of m fingers the mismatch of m separate fingers. With m alone the kit
+* draws one finger's mismatch for the whole group.
 * unit of 1.7 nA in weak inversion, L = 4 um so the tails hold their current at low VSD
-XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SWING REFERENCE
 * The swing is Itail*Rload, and Rload spreads +-15% over the corners while the reference
 * current does not. Half of each tail is therefore made VGS/Rsense, with an lvt diode whose
 * VGS falls by as much as the poly rises, so the swing holds within a few percent.
-XMA sense ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA sense ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Rsense is 70 MOhm of the load poly and takes 4.7 of the 10 nA at tt
 XRS sense vss vss sky130_fd_pr__res_xhigh_po_0p35 l=9550
 * the rest runs in the diode, weak inversion at 3 nA a finger
-XMS sense sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS sense sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RING
 * Each tail sources nine units and gives back the diode current, which leaves a
 * fixed part plus the Rsense current, about 10 nA at tt with equal shares.
-XT1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2 tail2 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT3 tail3 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK1 tail1 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK2 tail2 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK3 tail3 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2 tail2 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3 tail3 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK1 tail1 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK2 tail2 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK3 tail3 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gm/ID 25 at 5 nA a side, wide for gain, L = 1 um
 XP1A out1p out3p tail1 vdd sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -47,7 +49,7 @@ XR3N out3n vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6600
 * the driving node through Cc with about 54 MOhm, which the 48 MOhm ring load would feel
 * as a 30% swing change when preset is released. The follower presents under 1 MOhm.
 * pfet with its own well, gm/ID 22 at 67 nA
-XFS drive ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFS drive ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=40 mult=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XF vss out3p drive drive sky130_fd_pr__pfet_01v8 W=36 L=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * Cc, 4.6 pF, 0.94 of the 4.9 pF on the hold node, so the dither at u is near 100 mV and J1 = 50 mV
 * is reached with the plant's divider well under 0.9 at every corner (plant slope near 0.7 at 10 kHz)
@@ -91,7 +93,7 @@ XS5B minus sel5 out2p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 p
 
 * SQUARER
 * pfet pair because the ring sits about 0.2 V above vss, 27 nA tail
-XCT ctail ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT ctail ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCA cdiode plus ctail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB cfirst minus ctail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCM1 cdiode cdiode vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -99,17 +101,17 @@ XCM2 cfirst cdiode vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.
 
 * second stage, 13 nA pull-up, so its output reaches both rails
 XCN csecond cfirst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCP csecond ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP csecond ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 3 nA into cfirst once the output has switched. This snap action stops the squarer
 * from chattering on kickback from its own edges, and it delays only the falling edge.
-XH1 snap ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XH1 snap ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XH2 cfirst csecond snap vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * square turns on 20 nA more into csecond once the first inverter has switched, which
 * speeds the slow rising edge and holds it against kickback from ref. It is a mirror and
 * not a bare switch because XCN has to pull against it on every falling edge.
-XSK keep ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSK keep ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN csecond square keep vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT INVERTERS
