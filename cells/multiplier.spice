@@ -9,11 +9,12 @@ XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 
 * TAIL
 * mult = m gives a group of m fingers the mismatch of m separate fingers. With m alone the kit
 * draws one finger's mismatch for the whole group.
-* 50 nA, five unit copies of the diode
-XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 100 nA, ten unit copies of the diode. The gain into the lowpass follows this current, and
+* the lowpass's own offset is referred to J1 through that gain.
+XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * METRIC PAIR
-* weak inversion at 25 nA a side, L = 8 um so its output conductance does not shunt the
+* weak inversion at 50 nA a side, L = 8 um so its output conductance does not shunt the
 * lowpass termination
 XMP drain_p gate_p tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN drain_n gate_n tail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -46,8 +47,8 @@ XLN1C xln1_2 out_n shift vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd
 XLN2A load_4 out_n xln2_1 vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN2B xln2_1 out_n xln2_2 vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN2C xln2_2 out_n shift vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* lvt diode lifts the outputs to the level of the lowpass nodes
-XLS shift shift vss vss sky130_fd_pr__nfet_01v8_lvt W=4.2 L=8 m=4 mult=4 ad=1.22 as=1.22 pd=8.98 ps=8.98
+* lvt diode lifts the outputs to the level of the lowpass nodes, eight units for the 100 nA
+XLS shift shift vss vss sky130_fd_pr__nfet_01v8_lvt W=4.2 L=8 m=8 mult=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
 * drain switches, ref high: load_1 and load_4 on out_p, load_2 and load_3 on out_n
 XC1 out_p refb load_1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC2 out_n refb load_2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
