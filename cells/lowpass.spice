@@ -49,12 +49,10 @@ XNT out_n out_n tail_t vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 p
 
 * INDUCTOR NODE LOADS
 * lifted like the output, so every pair keeps its drains below its sources
-* Their mismatch current is divided only by the gm of the C pair, so they held most of the
-* filter's offset at 1 x 8 um. At 2 x 16 um the spread halves with the same W/L and level.
-XKDP lc_p lc_p shift_lc vss sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKXP lc_p lc_n shift_lc vss sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKDN lc_n lc_n shift_lc vss sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKXN lc_n lc_p shift_lc vss sky130_fd_pr__nfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKDP lc_p lc_p shift_lc vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKXP lc_p lc_n shift_lc vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKDN lc_n lc_n shift_lc vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKXN lc_n lc_p shift_lc vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKS shift_lc shift_lc vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT LOADS
