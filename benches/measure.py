@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Window measurements of the closed-loop channel benches.
+"""Window measurements of the channel, oscillator and path offset benches.
 
 prerun: the first harmonic of the metric over the last dither period before release, and the
 divider ratio that scales it to the target. closed: u_start_mv, j1_start_mv and err_mv.
+oscillator: frequency, start-up, dither at u and the lag of every phase code. trips: the path
+offset from the decisions on a rising and a falling tone ramp.
 """
 import argparse
 import math
@@ -81,13 +83,18 @@ def window_mean(time, values, start, stop):
     return numpy.trapezoid(samples, grid) / (stop - start)
 
 
-def first_harmonic(time, values, start, stop):
-    """Amplitude of the first harmonic of values over one period from start to stop."""
-    grid, samples = resample(time, values, start, stop)
-    phase = 2 * math.pi * (grid - start) / (stop - start)
+def harmonic(time, values, start, stop, cycles):
+    """Amplitude of the component with the given number of cycles from start to stop."""
+    grid, samples = resample(time, values, start, stop, points=max(2000, 200 * cycles))
+    phase = 2 * math.pi * cycles * (grid - start) / (stop - start)
     cosine = numpy.trapezoid(samples * numpy.cos(phase), grid)
     sine = numpy.trapezoid(samples * numpy.sin(phase), grid)
     return 2 * math.hypot(cosine, sine) / (stop - start)
+
+
+def first_harmonic(time, values, start, stop):
+    """Amplitude of the first harmonic of values over one period from start to stop."""
+    return harmonic(time, values, start, stop, 1)
 
 
 def release_time(trace, level):
@@ -135,6 +142,163 @@ def closed(path, target, vdd, optimum, end):
     return result
 
 
+# OSCILLATOR
+
+def whole_periods(time, values, start, stop, periods):
+    """The last whole periods of values before stop, rising crossing to rising crossing of its mean.
+
+    The mean is taken again over the periods found, and the crossings with it, so that a drift of
+    the level before them does not tilt the window.
+    """
+    level = window_mean(time, values, start, stop)
+    for _ in range(2):
+        edges = crossings(time, values, level, rising=True)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if len(edges) < periods + 1:
+            raise ValueError(f"fewer than {periods} dither periods from {start:.6g} s to {stop:.6g} s")
+        first, last = edges[-periods - 1], edges[-1]
+        level = window_mean(time, values, first, last)
+    return first, last, level
+
+
+def steady_dither(time, hold, start, stop, periods=3):
+    """Period and half swing of hold over its last three whole periods before stop."""
+    first, last, _ = whole_periods(time, hold, start, stop, periods)
+    _, samples = resample(time, hold, first, last)
+    return (last - first) / periods, (samples.max() - samples.min()) / 2
+
+
+def dither_at_output(time, hold, out, start, stop, periods=2):
+    """First, second and third harmonic of out over the last whole periods of hold before stop.
+
+    The harmonics are taken and not the peak, because the third harmonic moves in phase against
+    the first when preset changes the load on hold.
+    """
+    first, last, _ = whole_periods(time, hold, start, stop, periods)
+    return [harmonic(time, out, first, last, order * periods) for order in (1, 2, 3)]
+
+
+def startup_time(time, hold, start, stop, period, amplitude, share=0.9):
+    """Time from start until hold first reaches share of its final swing.
+
+    A one-period window slides in eighths of a period, and the first window whose half swing, less
+    its drift, reaches share of the amplitude is taken. The drift term removes the common-mode step
+    that the supply ramp couples onto hold while it settles. The start-up ends at the first rising
+    crossing in that window of its middle plus share of the amplitude.
+    """
+    step = period / 200
+    grid = numpy.arange(start, stop, step)
+    samples = numpy.interp(grid, time, hold)
+    width = 200
+    level = share * amplitude
+    for index in range(0, len(grid) - width, width // 8):
+        window = samples[index:index + width + 1]
+        top, bottom = window.max(), window.min()
+        if (top - bottom - abs(window[-1] - window[0])) / 2 < level:
+            continue
+        edges = crossings(grid[index:index + width + 1], window, (top + bottom) / 2 + level, rising=True)
+        return (edges[0] if len(edges) else grid[index + width]) - start
+    raise ValueError("the dither never reached its final amplitude")
+
+
+def reference_lag(time, hold, ref, end, window, period, vhalf):
+    """Lag in degrees of the last ref rising edge before end behind the hold rising crossing before it.
+
+    The search runs backwards from the end of the window because the ring settles for about a
+    period after a code change. hold is taken about its own mean over the last period, because its
+    level moves when preset is released and drifts on leakage afterwards.
+    """
+    level = window_mean(time, hold, end - period, end)
+    edges = crossings(time, ref, vhalf, rising=True)
+    edges = edges[(edges <= end) & (edges >= end - window)]
+    if len(edges) == 0:
+        raise ValueError(f"no reference edge in the window ending at {end:.6g} s")
+    reference = edges[-1]
+    edges = crossings(time, hold, level, rising=True)
+    edges = edges[edges <= reference]
+    if len(edges) == 0 or edges[-1] < end - window + period / 2:
+        raise ValueError(f"no dither crossing before the reference edge at {reference:.6g} s")
+    return 360 * (reference - edges[-1]) / period
+
+
+def phase_error(lag, code):
+    """Distance of the lag from 60 degrees times the code, in degrees from 0 to 180."""
+    return abs((lag - 60 * code + 180) % 360 - 180)
+
+
+def oscillator(path, vdd, ramp_end, steady, settled, window, released=None):
+    """Figures of the oscillator bench.
+
+    sel0 runs with preset asserted until settled and the other codes for one window each after
+    it. Where released is given, sel0 runs again after preset is released until released, and the
+    other codes follow in the same way.
+    """
+    trace = read_trace(path, ["hold", "u", "ref"])
+    time, hold, out, ref = trace["time"], trace["hold"], trace["u"], trace["ref"]
+    ends = [settled] if released is None else [settled, released]
+    last = ends[-1] + 5 * window
+    if time[-1] < last:
+        raise ValueError(f"the run ends at {time[-1]:.6g} s, before the last window at {last:.6g} s")
+
+    period, amplitude = steady_dither(time, hold, steady, settled)
+    if amplitude < 5e-3:
+        raise ValueError(f"no dither at hold ({1e3 * amplitude:.3f} mV)")
+    result = {"hold_mv": 1e3 * amplitude, "freq_khz": 1e-3 / period}
+    result["startup_ms"] = 1e3 * startup_time(time, hold, ramp_end, settled, period, amplitude)
+
+    names = ["amp_mv", "amp_released_mv"]
+    for name, end in zip(names, ends):
+        first, _, _ = dither_at_output(time, hold, out, end - 4 * period, end)
+        if first < 5e-3:
+            raise ValueError(f"no dither at u ({1e3 * first:.3f} mV)")
+        result[name] = 1e3 * first
+
+    lags = []
+    for end in ends:
+        for code in range(6):
+            lag = reference_lag(time, hold, ref, end + code * window, window, period, vdd / 2)
+            lags.append((code, lag))
+    result["phase_error_deg"] = [phase_error(lag, code) for code, lag in lags]
+    result["lag_deg"] = [lag for _, lag in lags]
+    return result
+
+
+# PATH OFFSET
+
+def trip_points(path, vdd, start, turn):
+    """Tone amplitude at the first flip of the decision on the rising and on the falling ramp.
+
+    The decision is read where the logic registers it, at each falling edge of strobe. Flips are
+    taken from start on, up from 0 to 1 before turn and down from 1 to 0 after it.
+    """
+    trace = read_trace(path, ["dec", "ramp", "strobe"])
+    time = trace["time"]
+    if time[-1] <= turn:
+        raise ValueError("the run ends before the ramp turns")
+    instants = crossings(time, trace["strobe"], vdd / 2, rising=False)
+    if len(instants) < 2:
+        raise ValueError("no strobe edges")
+    decisions = numpy.interp(instants, time, trace["dec"]) > vdd / 2
+    ramp = numpy.interp(instants, time, trace["ramp"])
+    up = down = None
+    for index in range(1, len(instants)):
+        if instants[index] <= start:
+            continue
+        before, after = decisions[index - 1], decisions[index]
+        if up is None and instants[index] < turn and not before and after:
+            up = ramp[index]
+        if down is None and instants[index] > turn and before and not after:
+            down = ramp[index]
+    if up is None or down is None:
+        raise ValueError("the decision did not flip on both ramps")
+    return up, down
+
+
+def trips(path, vdd, start, turn):
+    """Path offset as the mean of the two trip amplitudes, and their spread, in mV."""
+    up, down = trip_points(path, vdd, start, turn)
+    return {"offset_mv": 500 * (up + down), "trip_spread_mv": 500 * (up - down)}
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -151,6 +315,19 @@ def main(argv=None):
     second.add_argument("vdd", type=float)
     second.add_argument("optimum", type=float)
     second.add_argument("end", type=float)
+    third = commands.add_parser("oscillator")
+    third.add_argument("trace")
+    third.add_argument("vdd", type=float)
+    third.add_argument("ramp_end", type=float, help="end of the supply ramp, time zero of the figures")
+    third.add_argument("steady", type=float, help="start of the settled sel0 interval")
+    third.add_argument("settled", type=float, help="end of sel0 with preset asserted")
+    third.add_argument("window", type=float, help="length of every other code's interval")
+    third.add_argument("released", type=float, nargs="?", help="end of sel0 after preset is released")
+    fourth = commands.add_parser("trips")
+    fourth.add_argument("trace")
+    fourth.add_argument("vdd", type=float)
+    fourth.add_argument("start", type=float, help="start of the rising ramp")
+    fourth.add_argument("turn", type=float, help="turn of the ramp")
     args = parser.parse_args(argv)
 
     if args.command == "prerun":
@@ -161,6 +338,26 @@ def main(argv=None):
         with open(args.ratio_file, "w") as handle:
             handle.write(f"{ratio:.6g}\n{j1:.6g}\n")
         print(f"prerun: J1 {1e3 * j1:.3f} mV at divider {args.divider:.4f}, next divider {ratio:.4f}")
+        return 0
+
+    if args.command == "oscillator":
+        result = oscillator(args.trace, args.vdd, args.ramp_end, args.steady, args.settled, args.window,
+                            args.released)
+        print(f"dither at hold {result['hold_mv']:.3f} mV")
+        for index, lag in enumerate(result["lag_deg"]):
+            print(f"window {index} code {index % 6} lag {lag:.3f} deg")
+        print(f"freq_khz = {result['freq_khz']:.5f}")
+        print(f"startup_ms = {result['startup_ms']:.5f}")
+        print(f"amp_mv = {result['amp_mv']:.4f}")
+        if "amp_released_mv" in result:
+            print(f"amp_released_mv = {result['amp_released_mv']:.4f}")
+        for value in result["phase_error_deg"]:
+            print(f"phase_error_deg = {value:.4f}")
+        return 0
+
+    if args.command == "trips":
+        for name, value in trips(args.trace, args.vdd, args.start, args.turn).items():
+            print(f"{name} = {value:.5f}")
         return 0
 
     result = closed(args.trace, args.target, args.vdd, args.optimum, args.end)

@@ -57,51 +57,18 @@ Xcmp vdd 0 ib_cmp gradient_p gradient_n az az_clamp strobe dec comparator
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 tran 1u 9m 0 2u
 
 * DECISIONS
-* dec is read at the end of every S3, where the logic registers it
-let t = time
-let d = v(dec)
-let a = v(ramp)
-let vmid = vdd_v/2
-let up_trip = 0
-let down_trip = 0
-let up_found = 0
-let down_found = 0
-let previous = -1
-let sample = 137.49u
-let i = 0
-let last = length(t) - 1
-while sample < 9m
-  while i < last and t[i+1] < sample
-    let i = i + 1
-  end
-  let decision = 0
-  if d[i] > vmid
-    let decision = 1
-  end
-  if previous >= 0 and sample > 1m
-    if sample < 5m and up_found = 0 and previous = 0 and decision = 1
-      let up_trip = a[i]
-      let up_found = 1
-    end
-    if sample > 5m and down_found = 0 and previous = 1 and decision = 0
-      let down_trip = a[i]
-      let down_found = 1
-    end
-  end
-  let previous = decision
-  let sample = sample + 50u
-end
-if up_found = 0 or down_found = 0
-  echo "error: the decision did not flip on both ramps"
+* read at every falling edge of strobe, where the logic registers them
+wrdata decisions.txt dec ramp strobe
+shell python3 $ROOT/benches/measure.py trips decisions.txt $&vdd_v 1e-3 5e-3
+if $shellstatus > 0
+  echo "error: the decision measurement failed"
   quit 1
 end
-let offset_mv = 500*(up_trip + down_trip)
-let delay_mv = 500*(up_trip - down_trip)
-echo "offset_mv = $&offset_mv"
-echo "trip_spread_mv = $&delay_mv"
 .endc
 
 .end

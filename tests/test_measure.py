@@ -1,4 +1,5 @@
 import math
+import subprocess
 import os
 import sys
 
@@ -172,3 +173,243 @@ def test_secant_lands_on_a_curved_divider_law():
 
 def test_proportional_step_from_one_point():
     assert measure.next_divider(0.01, 0.5, 0.02) == pytest.approx(0.25)
+
+
+# OSCILLATOR
+
+RAMP_END = 10e-6
+SCHEDULE = {"steady": 0.51e-3, "settled": 1.21e-3, "window": 0.4e-3, "released": 3.81e-3}
+
+
+def oscillator_trace(frequency=9e3, amplitude=0.076, errors=None, states=2, startup=None,
+                     output=(0.075, 0.0015, 0.006), released_output=None, step=0.5e-6):
+    """hold, u and ref of the oscillator bench with known lags and harmonics.
+
+    errors holds the error of every window's lag in degrees, in the bench's window order. Before
+    startup the swing at hold is a fifth of its final value.
+    """
+    settled, window, released = SCHEDULE["settled"], SCHEDULE["window"], SCHEDULE["released"]
+    release = settled + 5 * window
+    ends = [settled] + [settled + code * window for code in range(1, 6)]
+    if states > 1:
+        ends += [released] + [released + code * window for code in range(1, 6)]
+    errors = [0.0] * len(ends) if errors is None else errors
+    time = numpy.arange(0, ends[-1] + 20e-6, step)
+    angle = 2 * math.pi * frequency * time
+    envelope = numpy.ones_like(time) if startup is None else numpy.where(time < startup, 0.2, 1.0)
+    hold = 0.65 + amplitude * envelope * numpy.sin(angle)
+
+    lag = numpy.zeros_like(time)
+    begin = 0.0
+    for index, end in enumerate(ends):
+        inside = (time > begin) & (time <= end + 1e-6)
+        lag[inside] = math.radians(60 * (index % 6) + errors[index])
+        begin = end + 1e-6
+    # edges of about 1 us, so that they fall between samples as the squarer's do
+    ref = VDD * numpy.clip(0.5 + 20 * numpy.sin(angle - lag), 0, 1)
+
+    first, second, third = output
+    asserted = first * numpy.sin(angle) + second * numpy.sin(2 * angle + 0.3) + third * numpy.sin(3 * angle + 1.0)
+    if released_output is None:
+        out = 0.65 + asserted
+    else:
+        first, second, third = released_output
+        after = first * numpy.sin(angle) + second * numpy.sin(2 * angle + 0.3) + third * numpy.sin(3 * angle + 1.0)
+        out = 0.65 + numpy.where(time < release, asserted, after)
+    return time, {"hold": hold, "u": out, "ref": ref}
+
+
+def run_oscillator(tmp_path, trace, states=2):
+    path = tmp_path / "oscillator.txt"
+    write_trace(path, *trace, names=("hold", "u", "ref"))
+    released = SCHEDULE["released"] if states > 1 else None
+    return measure.oscillator(str(path), VDD, RAMP_END, SCHEDULE["steady"], SCHEDULE["settled"],
+                              SCHEDULE["window"], released)
+
+
+def test_frequency_and_swing_of_a_known_dither(tmp_path):
+    result = run_oscillator(tmp_path, oscillator_trace(frequency=9e3, amplitude=0.076))
+    assert result["freq_khz"] == pytest.approx(9.0, rel=1e-3)
+    assert result["hold_mv"] == pytest.approx(76, rel=2e-3)
+
+
+def test_dither_at_u_in_both_preset_states(tmp_path):
+    trace = oscillator_trace(output=(0.070, 0.0014, 0.0055), released_output=(0.080, 0.0016, 0.006))
+    result = run_oscillator(tmp_path, trace)
+    assert result["amp_mv"] == pytest.approx(70, rel=2e-3)
+    assert result["amp_released_mv"] == pytest.approx(80, rel=2e-3)
+    trace = oscillator_trace(output=(0.080, 0.0014, 0.0055), released_output=(0.070, 0.0016, 0.006))
+    result = run_oscillator(tmp_path, trace)
+    assert result["amp_mv"] == pytest.approx(80, rel=2e-3)
+    assert result["amp_released_mv"] == pytest.approx(70, rel=2e-3)
+
+
+def test_startup_ends_at_the_first_crossing_of_ninety_percent(tmp_path):
+    # 12.5 kHz, the full swing from 200 us, where hold falls through its mean: the trough follows,
+    # and 90% is first crossed upwards half a period and asin(0.9) later
+    period = 80e-6
+    trace = oscillator_trace(frequency=1 / period, startup=200e-6, states=1)
+    result = run_oscillator(tmp_path, trace, states=1)
+    expected = 200e-6 + period * (0.5 + math.asin(0.9) / (2 * math.pi)) - RAMP_END
+    assert result["startup_ms"] == pytest.approx(1e3 * expected, abs=1e-4)
+
+
+def test_every_code_is_judged_against_its_own_lag(tmp_path):
+    errors = [3, -7, 11, 0.5, -14, 6, -5, 2, -9, 13, 1, -4]
+    result = run_oscillator(tmp_path, oscillator_trace(errors=errors))
+    assert result["phase_error_deg"] == pytest.approx([abs(error) for error in errors], abs=0.1)
+    assert result["lag_deg"][0] == pytest.approx(3, abs=0.1)
+    assert result["lag_deg"][6] == pytest.approx(355, abs=0.1)
+    assert result["lag_deg"][4] == pytest.approx(226, abs=0.1)
+    reverse = errors[::-1]
+    result = run_oscillator(tmp_path, oscillator_trace(errors=reverse))
+    assert result["phase_error_deg"] == pytest.approx([abs(error) for error in reverse], abs=0.1)
+
+
+def test_phase_error_wraps_around_a_full_turn():
+    assert measure.phase_error(355, 0) == pytest.approx(5)
+    assert measure.phase_error(5, 0) == pytest.approx(5)
+    assert measure.phase_error(295, 5) == pytest.approx(5)
+    assert measure.phase_error(2, 5) == pytest.approx(62)
+    assert measure.phase_error(180 + 60, 0) == pytest.approx(120)
+
+
+def test_one_preset_state_prints_six_codes(tmp_path):
+    result = run_oscillator(tmp_path, oscillator_trace(states=1), states=1)
+    assert len(result["phase_error_deg"]) == 6
+    assert "amp_released_mv" not in result
+
+
+def test_oscillator_figures_from_the_command_line(tmp_path, capsys):
+    path = tmp_path / "oscillator.txt"
+    write_trace(path, *oscillator_trace(), names=("hold", "u", "ref"))
+    arguments = ["oscillator", str(path), str(VDD), str(RAMP_END)]
+    arguments += [str(SCHEDULE[name]) for name in ("steady", "settled", "window", "released")]
+    assert measure.main(arguments) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert sum(line.startswith("phase_error_deg = ") for line in lines) == 12
+    assert any(line.startswith("freq_khz = 9.0") for line in lines)
+
+
+def test_no_dither_fails(tmp_path):
+    time, columns = oscillator_trace()
+    columns["hold"] = numpy.full_like(time, 0.65)
+    with pytest.raises(ValueError):
+        run_oscillator(tmp_path, (time, columns))
+
+
+def test_no_reference_edge_fails(tmp_path):
+    time, columns = oscillator_trace()
+    columns["ref"] = numpy.where(time > 2.0e-3, 0.0, columns["ref"])
+    with pytest.raises(ValueError):
+        run_oscillator(tmp_path, (time, columns))
+
+
+def test_oscillator_run_cut_short_fails(tmp_path):
+    time, columns = oscillator_trace()
+    keep = time < 5.0e-3
+    with pytest.raises(ValueError):
+        run_oscillator(tmp_path, (time[keep], {name: values[keep] for name, values in columns.items()}))
+
+
+def test_oscillator_trace_without_ref_fails(tmp_path):
+    path = tmp_path / "oscillator.txt"
+    write_trace(path, *oscillator_trace(), names=("hold", "u"))
+    with pytest.raises(ValueError):
+        measure.oscillator(str(path), VDD, RAMP_END, SCHEDULE["steady"], SCHEDULE["settled"],
+                           SCHEDULE["window"], SCHEDULE["released"])
+
+
+# PATH OFFSET
+
+def decision_trace(offset, delay=0.0, end=9e-3, step=0.25e-6):
+    """dec, ramp and strobe of the path offset bench for a path with a known offset.
+
+    The decision taken in each S3 is the sign of the tone amplitude, less the offset, at the end of
+    that S3 and delay earlier. It appears when strobe rises and holds until the next rise.
+    """
+    time = numpy.arange(0, end, step)
+    ramp = numpy.interp(time, [0, 1e-3, 5e-3, 9e-3], [-2.5e-3, -2.5e-3, 2.5e-3, -2.5e-3])
+    phase = (time - 87.5e-6) % 50e-6
+    strobe = numpy.where((time >= 87.5e-6) & (phase < 12.5e-6), VDD, 0.0)
+    rises = numpy.arange(87.5e-6, end, 50e-6)
+    judged = numpy.interp(rises + 12.5e-6 - delay, time, ramp) > offset
+    held = numpy.searchsorted(rises, time, side="right") - 1
+    dec = numpy.where((held >= 0) & judged[numpy.maximum(held, 0)], VDD, 0.0)
+    return time, {"dec": dec, "ramp": ramp, "strobe": strobe}, rises + 12.5e-6
+
+
+def expected_trips(instants, offset, delay=0.0):
+    ramp = numpy.interp(instants, [0, 1e-3, 5e-3, 9e-3], [-2.5e-3, -2.5e-3, 2.5e-3, -2.5e-3])
+    judged = numpy.interp(instants - delay, [0, 1e-3, 5e-3, 9e-3], [-2.5e-3, -2.5e-3, 2.5e-3, -2.5e-3]) > offset
+    up = next(ramp[k] for k in range(1, len(instants))
+              if 1e-3 < instants[k] < 5e-3 and judged[k] and not judged[k - 1])
+    down = next(ramp[k] for k in range(1, len(instants))
+                if instants[k] > 5e-3 and not judged[k] and judged[k - 1])
+    return up, down
+
+
+@pytest.mark.parametrize("offset", [0.3e-3, -0.3e-3, 1.1e-3])
+def test_trip_points_of_a_known_offset(tmp_path, offset):
+    time, columns, instants = decision_trace(offset)
+    path = tmp_path / "decisions.txt"
+    write_trace(path, time, columns, names=("dec", "ramp", "strobe"))
+    up, down = measure.trip_points(str(path), VDD, 1e-3, 5e-3)
+    assert (up, down) == pytest.approx(expected_trips(instants, offset), abs=2e-6)
+    assert measure.trips(str(path), VDD, 1e-3, 5e-3)["offset_mv"] == pytest.approx(1e3 * offset, abs=0.035)
+
+
+def test_the_decision_is_read_at_the_end_of_its_own_strobe(tmp_path):
+    # a decision read at the rising edge of strobe would be the previous one, 62.5 uV of ramp away
+    time, columns, instants = decision_trace(0.2e-3)
+    path = tmp_path / "decisions.txt"
+    write_trace(path, time, columns, names=("dec", "ramp", "strobe"))
+    up, down = measure.trip_points(str(path), VDD, 1e-3, 5e-3)
+    expected_up, expected_down = expected_trips(instants, 0.2e-3)
+    assert up == pytest.approx(expected_up, abs=2e-6)
+    assert down == pytest.approx(expected_down, abs=2e-6)
+
+
+def test_delay_spreads_the_trips_and_cancels_in_the_offset(tmp_path, capsys):
+    # 0.4 ms of delay is 0.5 mV of ramp each way
+    time, columns, instants = decision_trace(-0.2e-3, delay=0.4e-3)
+    path = tmp_path / "decisions.txt"
+    write_trace(path, time, columns, names=("dec", "ramp", "strobe"))
+    result = measure.trips(str(path), VDD, 1e-3, 5e-3)
+    assert result["trip_spread_mv"] == pytest.approx(0.5, abs=0.035)
+    assert result["offset_mv"] == pytest.approx(-0.2, abs=0.035)
+    assert measure.main(["trips", str(path), str(VDD), "1e-3", "5e-3"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_mv"]) == pytest.approx(result["offset_mv"], abs=1e-4)
+
+
+def test_no_flip_fails(tmp_path):
+    time, columns, _ = decision_trace(3e-3)
+    path = tmp_path / "decisions.txt"
+    write_trace(path, time, columns, names=("dec", "ramp", "strobe"))
+    with pytest.raises(ValueError):
+        measure.trip_points(str(path), VDD, 1e-3, 5e-3)
+
+
+def test_decisions_cut_short_fail(tmp_path):
+    time, columns, _ = decision_trace(0.3e-3, end=4e-3)
+    path = tmp_path / "decisions.txt"
+    write_trace(path, time, columns, names=("dec", "ramp", "strobe"))
+    with pytest.raises(ValueError):
+        measure.trip_points(str(path), VDD, 1e-3, 5e-3)
+
+
+# COMMAND LINE FAILURES
+
+@pytest.mark.parametrize("arguments", [
+    ["trips", "{path}", "1.8", "1e-3", "5e-3"],
+    ["oscillator", "{path}", "1.8", "10e-6", "0.51e-3", "1.21e-3", "0.4e-3", "3.81e-3"],
+])
+def test_garbled_trace_exits_non_zero(tmp_path, arguments):
+    path = tmp_path / "garbled.txt"
+    path.write_text("time dec ramp strobe\n0 0 0 0\n1e-6 0.1 nan\n2e-6 x 0 0\n")
+    command = [sys.executable, os.path.join(ROOT, "benches", "measure.py")]
+    command += [argument.format(path=path) for argument in arguments]
+    assert subprocess.run(command, capture_output=True).returncode != 0
+    command[command.index(str(path))] = str(tmp_path / "absent.txt")
+    assert subprocess.run(command, capture_output=True).returncode != 0
