@@ -3,7 +3,7 @@
 
 prerun: the first harmonic of the metric over the last dither period before release, and the
 divider ratio that scales it to the target. closed: u_start_mv, j1_start_mv and err_mv.
-oscillator: frequency, start-up, dither at u and the lag of every phase code. trips: the path
+oscillator: frequency, start-up, dither at u with its harmonics and the lag of every phase code. trips: the path
 offset from the decisions on a rising and a falling tone ramp.
 """
 import argparse
@@ -248,10 +248,13 @@ def oscillator(path, vdd, ramp_end, steady, settled, window, released=None):
 
     names = ["amp_mv", "amp_released_mv"]
     for name, end in zip(names, ends):
-        first, _, _ = dither_at_output(time, hold, out, end - 4 * period, end)
+        first, second, third = dither_at_output(time, hold, out, end - 4 * period, end)
         if first < 5e-3:
             raise ValueError(f"no dither at u ({1e3 * first:.3f} mV)")
         result[name] = 1e3 * first
+        if name == "amp_mv":
+            result["h2_pct"] = 100 * second / first
+            result["h3_pct"] = 100 * third / first
 
     lags = []
     for end in ends:
@@ -351,6 +354,8 @@ def main(argv=None):
         print(f"amp_mv = {result['amp_mv']:.4f}")
         if "amp_released_mv" in result:
             print(f"amp_released_mv = {result['amp_released_mv']:.4f}")
+        print(f"h2_pct = {result['h2_pct']:.4f}")
+        print(f"h3_pct = {result['h3_pct']:.4f}")
         for value in result["phase_error_deg"]:
             print(f"phase_error_deg = {value:.4f}")
         return 0

@@ -244,6 +244,23 @@ def test_dither_at_u_in_both_preset_states(tmp_path):
     assert result["amp_released_mv"] == pytest.approx(70, rel=2e-3)
 
 
+def test_harmonics_at_u_relative_to_the_first(tmp_path):
+    trace = oscillator_trace(output=(0.075, 0.0015, 0.006), released_output=(0.090, 0.009, 0.0009))
+    result = run_oscillator(tmp_path, trace)
+    assert result["h2_pct"] == pytest.approx(2.0, abs=0.02)
+    assert result["h3_pct"] == pytest.approx(8.0, abs=0.02)
+    trace = oscillator_trace(output=(0.060, 0.0045, 0.0012), released_output=(0.090, 0.0009, 0.009))
+    result = run_oscillator(tmp_path, trace)
+    assert result["h2_pct"] == pytest.approx(7.5, abs=0.02)
+    assert result["h3_pct"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_a_pure_dither_has_no_harmonics(tmp_path):
+    result = run_oscillator(tmp_path, oscillator_trace(output=(0.075, 0.0, 0.0)))
+    assert result["h2_pct"] < 0.01
+    assert result["h3_pct"] < 0.01
+
+
 def test_startup_ends_at_the_first_crossing_of_ninety_percent(tmp_path):
     # 12.5 kHz, the full swing from 200 us, where hold falls through its mean: the trough follows,
     # and 90% is first crossed upwards half a period and asin(0.9) later
