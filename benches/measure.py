@@ -162,10 +162,18 @@ def whole_periods(time, values, start, stop, periods):
 
 
 def steady_dither(time, hold, start, stop, periods=3):
-    """Period and half swing of hold over its last three whole periods before stop."""
+    """Period and half swing of hold over its last three whole periods before stop.
+
+    The half swing is taken period by period and averaged, because hold still settles towards
+    vpreset early in the run, and a swing over all three periods would include that drift.
+    """
     first, last, _ = whole_periods(time, hold, start, stop, periods)
-    _, samples = resample(time, hold, first, last)
-    return (last - first) / periods, (samples.max() - samples.min()) / 2
+    bounds = numpy.linspace(first, last, periods + 1)
+    swings = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        _, samples = resample(time, hold, begin, end)
+        swings.append((samples.max() - samples.min()) / 2)
+    return (last - first) / periods, float(numpy.mean(swings))
 
 
 def dither_at_output(time, hold, out, start, stop, periods=2):

@@ -27,8 +27,11 @@ XMsink out bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=21 ad=0.29 as=0.29 p
 XMdrive out first vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * COMPENSATION
-* Rz places a left-half-plane zero near 200 kHz to make up for the low second pole
-XRz first compensation vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+* Rz places a left-half-plane zero near 200 kHz to make up for the low second pole.
+* 740 kOhm of high poly and not xhigh: the xhigh model's resistance turns negative above about
+* 900 V across it, and in 2 of 20 mismatch samples of the oscillator bench the floating node
+* between Rz and Cc jumped to such a false solution and stayed there.
+XRz first compensation vss sky130_fd_pr__res_high_po_0p35 l=740
 * bottom plate on out, the low-impedance side
 XCc compensation out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

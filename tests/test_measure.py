@@ -233,6 +233,14 @@ def test_frequency_and_swing_of_a_known_dither(tmp_path):
     assert result["hold_mv"] == pytest.approx(76, rel=2e-3)
 
 
+def test_swing_is_not_widened_by_a_settling_level(tmp_path):
+    # hold falls 2 mV a period, 6 mV over the three periods measured
+    time, columns = oscillator_trace(frequency=9e3, amplitude=0.076)
+    columns["hold"] = columns["hold"] - 18.0 * time
+    result = run_oscillator(tmp_path, (time, columns))
+    assert result["hold_mv"] == pytest.approx(76, abs=0.6)
+
+
 def test_dither_at_u_in_both_preset_states(tmp_path):
     trace = oscillator_trace(output=(0.070, 0.0014, 0.0055), released_output=(0.080, 0.0016, 0.006))
     result = run_oscillator(tmp_path, trace)
