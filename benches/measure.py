@@ -3,7 +3,8 @@
 
 prerun: the first harmonic of the metric over the last dither period before release, and the
 divider ratio that scales it to the target. closed: u_start_mv, j1_start_mv and err_mv.
-oscillator: frequency, start-up, dither at u with its harmonics and the lag of every phase code. trips: the path
+oscillator: frequency, start-up, dither at u with its harmonics, the peak of u before preset is
+released and the lag of every phase code. trips: the path
 offset from the decisions on a rising and a falling tone ramp.
 """
 import argparse
@@ -234,12 +235,20 @@ def phase_error(lag, code):
     return abs((lag - 60 * code + 180) % 360 - 180)
 
 
-def oscillator(path, vdd, ramp_end, steady, settled, window, released=None):
+def power_up_peak(time, out, ramp_end, release):
+    """Highest u from the start of the supply ramp to the release of preset."""
+    before = time <= release
+    if not numpy.any(before) or time[0] > 0.1 * ramp_end or time[-1] < release:
+        raise ValueError("the trace does not cover the supply ramp and the preset interval")
+    return max(out[before].max(), numpy.interp(release, time, out))
+
+
+def oscillator(path, vdd, vpreset, ramp_end, steady, settled, window, released=None):
     """Figures of the oscillator bench.
 
     sel0 runs with preset asserted until settled and the other codes for one window each after
-    it. Where released is given, sel0 runs again after preset is released until released, and the
-    other codes follow in the same way.
+    it. preset is released at the end of sel5. Where released is given, sel0 runs again until
+    released, and the other codes follow in the same way.
     """
     trace = read_trace(path, ["hold", "u", "ref"])
     time, hold, out, ref = trace["time"], trace["hold"], trace["u"], trace["ref"]
@@ -253,6 +262,7 @@ def oscillator(path, vdd, ramp_end, steady, settled, window, released=None):
         raise ValueError(f"no dither at hold ({1e3 * amplitude:.3f} mV)")
     result = {"hold_mv": 1e3 * amplitude, "freq_khz": 1e-3 / period}
     result["startup_ms"] = 1e3 * startup_time(time, hold, ramp_end, settled, period, amplitude)
+    result["excursion_mv"] = 1e3 * (power_up_peak(time, out, ramp_end, settled + 5 * window) - vpreset)
 
     names = ["amp_mv", "amp_released_mv"]
     for name, end in zip(names, ends):
@@ -329,6 +339,7 @@ def main(argv=None):
     third = commands.add_parser("oscillator")
     third.add_argument("trace")
     third.add_argument("vdd", type=float)
+    third.add_argument("vpreset", type=float)
     third.add_argument("ramp_end", type=float, help="end of the supply ramp, time zero of the figures")
     third.add_argument("steady", type=float, help="start of the settled sel0 interval")
     third.add_argument("settled", type=float, help="end of sel0 with preset asserted")
@@ -352,8 +363,8 @@ def main(argv=None):
         return 0
 
     if args.command == "oscillator":
-        result = oscillator(args.trace, args.vdd, args.ramp_end, args.steady, args.settled, args.window,
-                            args.released)
+        result = oscillator(args.trace, args.vdd, args.vpreset, args.ramp_end, args.steady, args.settled,
+                            args.window, args.released)
         print(f"dither at hold {result['hold_mv']:.3f} mV")
         for index, lag in enumerate(result["lag_deg"]):
             print(f"window {index} code {index % 6} lag {lag:.3f} deg")
@@ -364,6 +375,7 @@ def main(argv=None):
             print(f"amp_released_mv = {result['amp_released_mv']:.4f}")
         print(f"h2_pct = {result['h2_pct']:.4f}")
         print(f"h3_pct = {result['h3_pct']:.4f}")
+        print(f"excursion_mv = {result['excursion_mv']:.3f}")
         for value in result["phase_error_deg"]:
             print(f"phase_error_deg = {value:.4f}")
         return 0

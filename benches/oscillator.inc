@@ -8,8 +8,9 @@
 * sel0 runs with preset asserted until settled, then every other code for one window. preset is
 * released at the end of sel5, sel0 runs for rest, and the other codes follow again. A deck with
 * states = 1 stops at the release.
-.param release={settled + 5*window} released={release + rest}
+.param release={settled + 5*window} released={release + rest} vpreset=0.65
 .csparam vdd_v = {vdd}
+.csparam vpreset_v = {vpreset}
 .csparam steady_v = {steady}
 .csparam settled_v = {settled}
 .csparam window_v = {window}
@@ -64,7 +65,7 @@ Xbuf_step1 step1_in 0 0 vdd vdd step1 sky130_fd_sc_hd__buf_1
 Xbuf_step2 0 0 0 vdd vdd step2 sky130_fd_sc_hd__buf_1
 Xbuf_step3 0 0 0 vdd vdd step3 sky130_fd_sc_hd__buf_1
 Xbuf_preset preset_in 0 0 vdd vdd preset sky130_fd_sc_hd__buf_1
-Vpreset vpreset 0 0.65
+Vpreset vpreset 0 {vpreset}
 
 * DEVICES UNDER TEST
 Xosc vdd 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 hold ref refb oscillator
@@ -95,9 +96,9 @@ set wr_vecnames
 tran 1u $&stop_v 0 2u uic
 wrdata oscillator.txt hold u ref
 if states_v > 1
-  shell python3 $ROOT/benches/measure.py oscillator oscillator.txt $&vdd_v 10e-6 $&steady_v $&settled_v $&window_v $&released_v
+  shell python3 $ROOT/benches/measure.py oscillator oscillator.txt $&vdd_v $&vpreset_v 10e-6 $&steady_v $&settled_v $&window_v $&released_v
 else
-  shell python3 $ROOT/benches/measure.py oscillator oscillator.txt $&vdd_v 10e-6 $&steady_v $&settled_v $&window_v
+  shell python3 $ROOT/benches/measure.py oscillator oscillator.txt $&vdd_v $&vpreset_v 10e-6 $&steady_v $&settled_v $&window_v
 end
 if $shellstatus > 0
   echo "error: the oscillator measurement failed"

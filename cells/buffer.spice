@@ -35,8 +35,23 @@ XRz first compensation vss sky130_fd_pr__res_high_po_0p35 l=740
 * bottom plate on out, the low-impedance side
 XCc compensation out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* START-UP
+* bias_n charges its 100 um2 of gate from one 10 nA copy and comes up some 30 us after the
+* supply. Until then the output pfet is on and the sink is off, which drove u to about 1.45 V.
+* While bias_n is low, starting is high and pulls the load mirror down, so first sits at vdd
+* and the output pfet is off.
+* a sink finger, so starting falls once bias_n carries about a tenth of its current
+XMready starting bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one 1 nA reference finger, the only static cost
+XMlift starting ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
+* 50 fF lifts starting with the ramp, before the 1 nA could
+XCkick vdd starting sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* long, so the start-up current stays in the microamps
+XMstart mirror starting vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * WIRE ESTIMATES
 Cw_first first vss 10f
 Cw_out out vss 20f
+Cw_starting starting vss 5f
 
 .ends buffer

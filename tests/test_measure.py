@@ -223,7 +223,7 @@ def run_oscillator(tmp_path, trace, states=2):
     path = tmp_path / "oscillator.txt"
     write_trace(path, *trace, names=("hold", "u", "ref"))
     released = SCHEDULE["released"] if states > 1 else None
-    return measure.oscillator(str(path), VDD, RAMP_END, SCHEDULE["steady"], SCHEDULE["settled"],
+    return measure.oscillator(str(path), VDD, 0.65, RAMP_END, SCHEDULE["steady"], SCHEDULE["settled"],
                               SCHEDULE["window"], released)
 
 
@@ -279,6 +279,42 @@ def test_startup_ends_at_the_first_crossing_of_ninety_percent(tmp_path):
     assert result["startup_ms"] == pytest.approx(1e3 * expected, abs=1e-4)
 
 
+def with_bump(trace, center, height, width=20e-6):
+    time, columns = trace
+    columns["u"] = columns["u"] + height * numpy.exp(-(((time - center) / width) ** 2))
+    return time, columns
+
+
+def test_power_up_peak_above_vpreset(tmp_path):
+    # the bump sits on a dither crest, so the peak is the dither plus the bump
+    period = 1 / 9e3
+    trace = with_bump(oscillator_trace(output=(0.075, 0.0, 0.0)), 2.25 * period, 0.9)
+    result = run_oscillator(tmp_path, trace)
+    assert result["excursion_mv"] == pytest.approx(975, abs=1)
+
+
+def test_power_up_peak_ends_at_the_release(tmp_path):
+    release = SCHEDULE["settled"] + 5 * SCHEDULE["window"]
+    period = 1 / 9e3
+    early = with_bump(oscillator_trace(output=(0.075, 0.0, 0.0)), 2.25 * period, 0.2)
+    both = with_bump(early, release + 100e-6, 0.6)
+    assert run_oscillator(tmp_path, both)["excursion_mv"] == pytest.approx(275, abs=1)
+    late = with_bump(oscillator_trace(output=(0.075, 0.0, 0.0)), 2.25 * period, 0.6)
+    both = with_bump(late, release + 100e-6, 0.2)
+    assert run_oscillator(tmp_path, both)["excursion_mv"] == pytest.approx(675, abs=1)
+
+
+def test_power_up_peak_without_a_bump_is_the_dither(tmp_path):
+    result = run_oscillator(tmp_path, oscillator_trace(output=(0.075, 0.0, 0.0)))
+    assert result["excursion_mv"] == pytest.approx(75, abs=0.5)
+
+
+def test_power_up_peak_needs_the_ramp():
+    time = numpy.arange(20e-6, 4e-3, 1e-6)
+    with pytest.raises(ValueError):
+        measure.power_up_peak(time, numpy.full_like(time, 0.65), RAMP_END, 3.21e-3)
+
+
 def test_every_code_is_judged_against_its_own_lag(tmp_path):
     errors = [3, -7, 11, 0.5, -14, 6, -5, 2, -9, 13, 1, -4]
     result = run_oscillator(tmp_path, oscillator_trace(errors=errors))
@@ -308,7 +344,7 @@ def test_one_preset_state_prints_six_codes(tmp_path):
 def test_oscillator_figures_from_the_command_line(tmp_path, capsys):
     path = tmp_path / "oscillator.txt"
     write_trace(path, *oscillator_trace(), names=("hold", "u", "ref"))
-    arguments = ["oscillator", str(path), str(VDD), str(RAMP_END)]
+    arguments = ["oscillator", str(path), str(VDD), "0.65", str(RAMP_END)]
     arguments += [str(SCHEDULE[name]) for name in ("steady", "settled", "window", "released")]
     assert measure.main(arguments) == 0
     lines = capsys.readouterr().out.splitlines()
@@ -341,7 +377,7 @@ def test_oscillator_trace_without_ref_fails(tmp_path):
     path = tmp_path / "oscillator.txt"
     write_trace(path, *oscillator_trace(), names=("hold", "u"))
     with pytest.raises(ValueError):
-        measure.oscillator(str(path), VDD, RAMP_END, SCHEDULE["steady"], SCHEDULE["settled"],
+        measure.oscillator(str(path), VDD, 0.65, RAMP_END, SCHEDULE["steady"], SCHEDULE["settled"],
                            SCHEDULE["window"], SCHEDULE["released"])
 
 
@@ -428,7 +464,7 @@ def test_decisions_cut_short_fail(tmp_path):
 
 @pytest.mark.parametrize("arguments", [
     ["trips", "{path}", "1.8", "1e-3", "5e-3"],
-    ["oscillator", "{path}", "1.8", "10e-6", "0.51e-3", "1.21e-3", "0.4e-3", "3.81e-3"],
+    ["oscillator", "{path}", "1.8", "0.65", "10e-6", "0.51e-3", "1.21e-3", "0.4e-3", "3.81e-3"],
 ])
 def test_garbled_trace_exits_non_zero(tmp_path, arguments):
     path = tmp_path / "garbled.txt"
