@@ -320,6 +320,7 @@ def trips(path, vdd, start, turn):
     up, down = trip_points(path, vdd, start, turn)
     return {"offset_mv": 500 * (up + down), "trip_spread_mv": 500 * (up - down)}
 
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
