@@ -4,8 +4,8 @@ Design review
 The architecture was reviewed before any design work (drawtune design review of the plan, findings
 R1 to R9). Each finding came with a failing case worked through the architecture's own numbers. A
 second set of cases came later from reading the architecture and the specification, without
-simulation (S1 below). The table keeps the failing case, its severity, the fix and the bench or run
-that now covers it.
+simulation (S1 below). The first cut was reviewed again once it locked at typical (F rows). The
+table keeps the failing case, its severity, the fix and the bench or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -86,3 +86,23 @@ that now covers it.
        phase_inv to that table.
      - ``oscillator`` measures the lag of all six settings (project row reference_phase, at most 20
        degrees of error, where a wrong tap or polarity gives 60 or more).
+   * - F3
+     - The oscillator and path offset benches measured in nutmeg loops that no test covered, so a
+       swapped edge or sign would have passed.
+     - major
+     - The measurements are functions of benches/measure.py, called on wrdata traces.
+     - pytest (tests/test_measure.py), ``oscillator`` and ``path_offset`` at tt against the figures of
+       the loop versions.
+   * - F4
+     - The dither at u carries about 2% second and 7.8% third harmonic. A second harmonic moves the
+       lock point by up to half its own amplitude.
+     - minor
+     - Both harmonics are measured at u with preset asserted, the second held under 5% of the first.
+     - ``oscillator`` at every corner (project rows dither_second_harmonic and, reported,
+       dither_third_harmonic).
+   * - F5
+     - u rose to about 1.65 V for some 50 us during the supply ramp, because the buffer's output pfet
+       conducted before its bias line came up.
+     - minor
+     - A start-up branch in the buffer holds the output pfet off until the bias line carries current.
+     - ``oscillator`` at every corner (project row power_up_excursion, at most 300 mV above vpreset).
