@@ -91,9 +91,12 @@ Cw_refb refb 0 30f
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+* The run starts from the operating point with the supply at 0 V, as the channel benches do. The
+* ring is then at rest, and hold is charged towards vpreset through the preset path, which is the
+* harder start for the power-up excursion.
 * The 2 us step cap leaves each ref edge uncertain by about 1 us, so the lag of one edge scatters
 * by 3 to 5 degrees from period to period at tt.
-tran 1u $&stop_v 0 2u uic
+tran 1u $&stop_v 0 2u
 wrdata oscillator.txt hold u ref
 if states_v > 1
   shell python3 $ROOT/benches/measure.py oscillator oscillator.txt $&vdd_v $&vpreset_v 10e-6 $&steady_v $&settled_v $&window_v $&released_v

@@ -100,6 +100,28 @@ XRpreset vpreset preset_end vss sky130_fd_pr__res_xhigh_po_0p35 l=2710
 XMpreset_n hold preset preset_end vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMpreset_p hold preset_bar preset_end vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* START-UP CLAMP
+* The ring's follower output steps up by about 0.65 V when the oscillator's bias line comes up,
+* 60 to 90 us after the supply, and Cc couples 0.68 of that onto hold. Through 20 MOhm that put u
+* 0.37 V above vpreset. A transmission gate therefore ties hold to vpreset from the start of the
+* ramp until timer, charged by one 1 nA finger, passes an nfet threshold at about 0.33 ms (tt).
+* Nothing resets timer but the junctions of XMtimer, so after a short supply dip it can sit near
+* its threshold and the clamp would let go early.
+* 0.7 pF, about 0.3 ms to 0.45 V at 1 nA
+XCtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* one reference finger
+XMtimer timer ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
+* early is high until the timer nfet sinks more than one 1 nA finger, and follows the ramp on 50 fF
+XMearly_n early timer vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMearly_p early ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XCearly vdd early sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* late is early inverted, the same two fingers, for the pfet of the gate
+XMlate_n late early vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlate_p late ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
+* L = 0.5 um for low leakage once off, when both gates are driven past the hold range
+XMclamp_n hold early vpreset vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMclamp_p hold late vpreset vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * HOLD CAPACITOR
 * 1.4 pF, top plate on hold
 XChold hold vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
@@ -111,5 +133,7 @@ Cw_hold hold vss 20f
 Cw_bias ibias vss 10f
 * dump joins both off switches and the follower
 Cw_dump dump vss 5f
+Cw_early early vss 5f
+Cw_late late vss 5f
 
 .ends charge_pump

@@ -102,7 +102,9 @@ table keeps the failing case, its severity, the fix and the bench or run that no
        dither_third_harmonic).
    * - F5
      - u rose to about 1.65 V for some 50 us during the supply ramp, because the buffer's output pfet
-       conducted before its bias line came up.
+       conducted before its bias line came up. Then the ring's follower output stepped up as the
+       oscillator's bias came up, and Cc put 0.4 V of that onto hold.
      - minor
      - A start-up branch in the buffer holds the output pfet off until the bias line carries current.
+       A timed clamp in the charge pump ties hold to vpreset for the first 0.3 to 0.45 ms.
      - ``oscillator`` at every corner (project row power_up_excursion, at most 300 mV above vpreset).
