@@ -3,15 +3,17 @@
 .subckt buffer vdd vss ibias in out
 
 * REFERENCE
+* mult = m gives a group of m fingers the mismatch of m separate fingers. With m alone the kit
+* draws one finger's mismatch for the whole group.
 * gm/ID near 21 at 1 nA a finger, the same finger as in the charge pump
-XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=10 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMcopy bias_n ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=10 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=10 mult=10 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XMcopy bias_n ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=10 mult=10 ad=0.70 as=0.70 pd=5.38 ps=5.38
 * gm/ID near 23 at 10 nA a finger
 XMbias_n bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT STAGE
 * 40 nA tail
-XMtail tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt pair at gm/ID near 27, so hold can reach 1.225 V at 1.62 V
 XMin_p first in tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMin_n mirror out tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -21,7 +23,7 @@ XMload_out first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1
 
 * OUTPUT STAGE
 * 210 nA sink plus the plant current
-XMsink out bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=21 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsink out bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=21 mult=21 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gm/ID near 18, not deeper, because a wide lvt pfet needs almost no VSG at ff and 70 C
 * and would push the first stage into its top rail
 XMdrive out first vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
