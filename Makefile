@@ -6,7 +6,7 @@ KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid rtl sim test clean
+.PHONY: all gmid rtl sim test clean offset-breakdown
 
 all: gmid rtl
 
@@ -47,6 +47,17 @@ build/rtl/sequencer_gates.spice: build/rtl/sequencer_gates.v tools/gates_to_spic
 sim: rtl
 	signoff sim signoff/drawtune.toml channel_lock --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/drawtune.sim.channel_lock/spec/channel_lock/tt doc/lock_tt.png
+
+# PATH OFFSET BY BLOCK
+# Outside CI: the path offset bench with mismatch in one block at a time, 10 samples each.
+BREAKDOWN_SAMPLES ?= 10
+offset-breakdown: rtl
+	mkdir -p build/offset_breakdown
+	for block in multiplier lowpass comparator; do \
+	  signoff sim tools/offset_breakdown.toml path_offset_$$block --corner tt --samples $(BREAKDOWN_SAMPLES) \
+	    > build/offset_breakdown/$$block.log 2>&1; status=$$?; \
+	  cat build/offset_breakdown/$$block.log; test $$status = 0 || exit 1; \
+	done
 
 # CHECKS
 test: all

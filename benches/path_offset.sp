@@ -6,67 +6,11 @@
 .include cells/comparator.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The tone amplitude ramps from -2.5 mV to +2.5 mV and back at 1.25 mV/ms, 0.0625 mV a
-* decision. The mean of the two trip amplitudes cancels the filter and decision delay.
-.param fd=10k vcm=0.9 rsource=2meg
-.csparam vdd_v = {vdd}
-
-* SUPPLY AND REFERENCE
-vdd vdd 0 pwl(0 0 10u {vdd})
-Iref 0 iref 100n
-Xbias vdd 0 iref ib_osc ib_mul ib_lpf ib_cmp ib_cp ib_buf bias
-Vosc ib_osc vdd 0
-Vcp ib_cp vdd 0
-Vbuf ib_buf vdd 0
-
-* SLOT CLOCKS
-* S0 az and az_clamp, S1 az, S2 idle, S3 strobe, 12.5 us a slot
-Vaz az_src 0 pulse(0 {vdd} 50u 2n 2n 24.998u 50u)
-Vclamp clamp_src 0 pulse(0 {vdd} 50u 2n 2n 12.498u 50u)
-Vstrobe strobe_src 0 pulse(0 {vdd} 87.5u 2n 2n 12.498u 50u)
-Vtune tune_src 0 {vdd}
-Vlow low 0 0
-Xdaz az_src 0 0 vdd vdd az sky130_fd_sc_hd__buf_1
-Xdclamp clamp_src 0 0 vdd vdd az_clamp sky130_fd_sc_hd__buf_1
-Xdstrobe strobe_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_1
-Xdtune tune_src 0 0 vdd vdd tune0 sky130_fd_sc_hd__buf_1
-
-* REFERENCE
-* square at f_d from the bench, rail to rail through kit buffers as the squarer gives it
-Vref ref_src 0 pulse(0 {vdd} 0 20n 20n {0.5/fd - 20n} {1/fd})
-Vrefb refb_src 0 pulse({vdd} 0 0 20n 20n {0.5/fd - 20n} {1/fd})
-Xdref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_1
-Xdrefb refb_src 0 0 vdd vdd refb sky130_fd_sc_hd__buf_1
-
-* METRIC TONE
-* in phase with ref: the first harmonic of metric_p - metric_n is the ramp amplitude
-Vramp ramp 0 pwl(0 -2.5m 1m -2.5m 5m 2.5m 9m -2.5m)
-Bp tone_p 0 v = {vcm} + 0.5*v(ramp)*sin(2*pi*fd*time)
-Bn tone_n 0 v = {vcm} - 0.5*v(ramp)*sin(2*pi*fd*time)
-Rp tone_p metric_p {rsource}
-Rn tone_n metric_n {rsource}
-
 * PATH
 Xmul vdd 0 ib_mul metric_p metric_n ref refb product_p product_n multiplier
 Xlpf vdd 0 ib_lpf product_p product_n tune0 low low low gradient_p gradient_n lowpass
 Xcmp vdd 0 ib_cmp gradient_p gradient_n az az_clamp strobe dec comparator
 
-.save v(dec) v(ramp) v(strobe)
-
-.control
-set noaskquit
-set wr_singlescale
-set wr_vecnames
-tran 1u 9m 0 2u
-
-* DECISIONS
-* read at every falling edge of strobe, where the logic registers them
-wrdata decisions.txt dec ramp strobe
-shell python3 $ROOT/benches/measure.py trips decisions.txt $&vdd_v 1e-3 5e-3
-if $shellstatus > 0
-  echo "error: the decision measurement failed"
-  quit 1
-end
-.endc
+.include benches/path_offset.inc
 
 .end
