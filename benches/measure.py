@@ -74,6 +74,24 @@ def last_period(time, reference, level, end):
     return edges[-2], edges[-1]
 
 
+def clean_rising(time, values, level, band):
+    """Rising crossings of level, each counted only after values were below level - band.
+
+    Once a crossing is counted, the next one counts only after values have gone below level - band
+    again, so ripple at the level gives one edge.
+    """
+    edges = []
+    armed = False
+    for index in range(len(values) - 1):
+        if values[index] < level - band:
+            armed = True
+        if armed and values[index] < level <= values[index + 1]:
+            share = (level - values[index]) / (values[index + 1] - values[index])
+            edges.append(time[index] + share * (time[index + 1] - time[index]))
+            armed = False
+    return numpy.array(edges)
+
+
 def dither_period(time, values, end, span):
     """The last full period of a dither before end, from rising crossings of its mean over span.
 
@@ -83,22 +101,11 @@ def dither_period(time, values, end, span):
     inside = (time >= end - span) & (time <= end)
     if numpy.count_nonzero(inside) < 3:
         raise ValueError("no samples in the dither window")
-    window_time = time[inside]
     window = values[inside]
-    level = numpy.mean(window)
     band = 0.2 * (numpy.max(window) - numpy.min(window)) / 2
     if band <= 0:
         raise ValueError("no dither in the window")
-    state = numpy.zeros(len(window), dtype=int)
-    state[window < level - band] = -1
-    state[window > level + band] = 1
-    edges = []
-    for index in numpy.nonzero((window[:-1] < level) & (window[1:] >= level))[0]:
-        before = state[:index + 1][state[:index + 1] != 0]
-        after = state[index + 1:][state[index + 1:] != 0]
-        if len(before) and len(after) and before[-1] == -1 and after[0] == 1:
-            share = (level - window[index]) / (window[index + 1] - window[index])
-            edges.append(window_time[index] + share * (window_time[index + 1] - window_time[index]))
+    edges = clean_rising(time[inside], window, numpy.mean(window), band)
     if len(edges) < 2:
         raise ValueError("fewer than two dither crossings before the window end")
     return edges[-2], edges[-1]
@@ -183,12 +190,16 @@ def whole_periods(time, values, start, stop, periods):
     """The last whole periods of values before stop, rising crossing to rising crossing of its mean.
 
     The mean is taken again over the periods found, and the crossings with it, so that a drift of
-    the level before them does not tilt the window.
+    the level before them does not tilt the window. Crossings need a swing of a fifth of the half
+    swing on both sides of the mean, so ripple at the mean is not taken for a period.
     """
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 3:
+        raise ValueError(f"no samples from {start:.6g} s to {stop:.6g} s")
+    band = 0.2 * (numpy.max(values[inside]) - numpy.min(values[inside])) / 2
     level = window_mean(time, values, start, stop)
     for _ in range(2):
-        edges = crossings(time, values, level, rising=True)
-        edges = edges[(edges >= start) & (edges <= stop)]
+        edges = clean_rising(time[inside], values[inside], level, band)
         if len(edges) < periods + 1:
             raise ValueError(f"fewer than {periods} dither periods from {start:.6g} s to {stop:.6g} s")
         first, last = edges[-periods - 1], edges[-1]

@@ -524,3 +524,11 @@ def test_garbled_trace_exits_non_zero(tmp_path, arguments):
     assert subprocess.run(command, capture_output=True).returncode != 0
     command[command.index(str(path))] = str(tmp_path / "absent.txt")
     assert subprocess.run(command, capture_output=True).returncode != 0
+
+
+def test_whole_periods_ignore_ripple_at_the_mean():
+    time = numpy.arange(0, 1e-3, 0.05e-6)
+    hold = 0.65 + 0.1 * numpy.sin(2 * math.pi * time / PERIOD)
+    hold += 0.003 * numpy.sin(2 * math.pi * time / 0.2e-6)
+    first, last, _ = measure.whole_periods(time, hold, 0.5e-3, 0.95e-3, 2)
+    assert last - first == pytest.approx(2 * PERIOD, rel=0.01)
