@@ -5,28 +5,31 @@
 * BIAS
 * mult = m gives a group of m fingers the mismatch of m separate fingers. With m alone the kit
 * draws one finger's mismatch for the whole group.
-* unit of 1.7 nA in weak inversion, L = 4 um so the tails hold their current at low VSD
-XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* unit of 1.7 nA in weak inversion at 2 x 8 um. Each ring tail is nine units less two nfet
+* units, so its spread is several times a unit's. At four times the area of a 1 x 4 um unit the
+* spread of the swing over mismatch halves. The follower and squarer copies keep 1 x 4 um units,
+* whose currents need no exact ratio.
+XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SWING REFERENCE
 * The swing is Itail*Rload, and Rload spreads +-15% over the corners while the reference
 * current does not. Half of each tail is therefore made VGS/Rsense, with an lvt diode whose
 * VGS falls by as much as the poly rises, so the swing holds within a few percent.
-XMA sense ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA sense ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Rsense is 70 MOhm of the load poly and takes 4.7 of the 10 nA at tt
 XRS sense vss vss sky130_fd_pr__res_xhigh_po_0p35 l=9550
-* the rest runs in the diode, weak inversion at 3 nA a finger
-XMS sense sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the rest runs in the diode, weak inversion at 3 nA a finger of 2 x 8 um
+XMS sense sense vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RING
 * Each tail sources nine units and gives back the diode current, which leaves a
 * fixed part plus the Rsense current, about 10 nA at tt with equal shares.
-XT1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2 tail2 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT3 tail3 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK1 tail1 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK2 tail2 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK3 tail3 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2 tail2 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3 tail3 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=9 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK1 tail1 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK2 tail2 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK3 tail3 sense vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gm/ID 25 at 5 nA a side, wide for gain, L = 1 um
 XP1A out1p out3p tail1 vdd sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
