@@ -6,7 +6,7 @@ KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid rtl sim test clean
+.PHONY: all gmid rtl sim crossings test clean
 
 all: gmid rtl
 
@@ -47,6 +47,11 @@ build/rtl/sequencer_gates.spice: build/rtl/sequencer_gates.v tools/gates_to_spic
 sim: rtl
 	signoff sim signoff/drawtune.toml channel_lock --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/drawtune.sim.channel_lock/spec/channel_lock/tt doc/lock_tt.png
+
+# CROSSED CORNERS
+# outside CI: the short block benches at the crossed corners, written into doc/crossings.rst
+crossings: rtl
+	$(PYTHON) tools/crossings.py
 
 # CHECKS
 test: all
