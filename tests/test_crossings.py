@@ -52,7 +52,7 @@ def test_rows_are_matched_by_description_not_by_position():
 
 
 def test_row_without_a_bar_is_reported():
-    table = TABLE + "| Multiplier offset | none | -0.41 | mV | tt_hot | -0.41 | -0.41 | met on the schematic (stretch) |\n"
+    table = TABLE + "| Multiplier offset | none | -0.41 | mV | tt_hot | -0.41 | -0.41 | measured on the schematic (stretch) |\n"
     values = VALUES + "multiplier_offset,tt_hot,-0.41,mV,schematic\n"
     (figure,) = crossings.figures(table, values, ["multiplier_offset"], ROWS)
     assert figure["verdict"] == "reported"

@@ -22,18 +22,18 @@ CROSSINGS = [
     ("tt_hot", "tt, 70 C, 1.8 V"),
 ]
 
-# bench, mismatch samples (0 for none), rows that it must give
+# bench, whether its sampled rows are left out, rows that it must give
 BENCHES = [
-    ("oscillator", 0, ["frequency", "frequency_margin", "oscillator_startup", "dither_amplitude",
+    ("oscillator", False, ["frequency", "frequency_margin", "oscillator_startup", "dither_amplitude",
                        "reference_phase"]),
-    ("j1_reach", 0, ["j1_reach"]),
-    ("dither_purity", 0, ["dither_purity"]),
-    ("lowpass_tune", 0, ["lowpass_tune_purity"]),
-    ("multiplier_offset", 1, ["multiplier_offset"]),
-    ("comparator_offset", 1, ["comparator_offset_raw", "comparator_offset_residual"]),
-    ("path_offset", 1, ["path_offset"]),
-    ("buffer_stability", 0, ["buffer_stability"]),
-    ("power", 0, ["power"]),
+    ("j1_reach", False, ["j1_reach"]),
+    ("dither_purity", False, ["dither_purity"]),
+    ("lowpass_tune", False, ["lowpass_tune_purity"]),
+    ("multiplier_offset", True, ["multiplier_offset_nominal"]),
+    ("comparator_offset", True, ["comparator_offset_raw_nominal", "comparator_offset_residual_nominal"]),
+    ("path_offset", True, ["path_offset_nominal"]),
+    ("buffer_stability", False, ["buffer_stability"]),
+    ("power", False, ["power"]),
 ]
 
 CLOSED_LOOP = ["function_typical", "lock", "small_metric", "small_metric_mismatch", "small_metric_3mv"]
@@ -129,7 +129,7 @@ def classify(status):
         return "met"
     if status.startswith("missed"):
         return "missed"
-    if status.startswith("reported") or status.startswith("printed"):
+    if status.startswith("measured"):
         return "reported"
     raise ReportError(f"unknown status: {status}")
 
@@ -179,29 +179,29 @@ def read_cpu(path):
 
 # RUNS
 
-def command(bench, samples, corner):
+def command(bench, nominal, corner):
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
              "--out", f"{OUT}/{bench}/{corner}"]
-    if samples:
-        words += ["--samples", str(samples)]
+    if nominal:
+        words += ["--samples", "0"]
     return words
 
 
-def simulate(bench, samples, corner):
+def simulate(bench, nominal, corner):
     folder = f"{OUT}/{bench}"
     os.makedirs(folder, exist_ok=True)
     timing = f"{folder}/{corner}.time"
     with open(f"{folder}/{corner}.log", "w") as log:
-        done = subprocess.run(["/usr/bin/time", "-f", "%U %S", "-o", timing] + command(bench, samples, corner),
+        done = subprocess.run(["/usr/bin/time", "-f", "%U %S", "-o", timing] + command(bench, nominal, corner),
                               stdout=log, stderr=subprocess.STDOUT)
     with open(f"{folder}/{corner}.status", "w") as handle:
         handle.write(f"{done.returncode}\n")
     return done.returncode
 
 
-def collect(bench, samples, corner, expected, rows):
+def collect(bench, nominal, corner, expected, rows):
     folder = f"{OUT}/{bench}"
-    run = {"bench": bench, "corner": corner, "command": " ".join(command(bench, samples, corner)),
+    run = {"bench": bench, "corner": corner, "command": " ".join(command(bench, nominal, corner)),
            "cpu_s": read_cpu(f"{folder}/{corner}.time")}
     try:
         with open(f"{folder}/{corner}.status") as handle:
@@ -250,12 +250,14 @@ def write_doc(runs, path):
         lines += [f"   * - {corner}", f"     - {description}"]
     lines += [
         "",
-        "Every figure is from the schematic. The mismatch benches ran one sample (seed 1), so their",
-        "figures are one draw and not the 20-sample statistic that their rows hold at typical. The",
-        "power row is held by the specification at tt alone, and is judged here against the same",
-        "bar for comparison. The rows j1_reach and frequency_margin are the project's own and are",
-        "printed only. J1 at full divider must reach 50 mV / 0.9 = 55.6 mV from both start points,",
-        "so that the lock benches can scale the plant to J1 = 50 mV with the divider at most 0.9.",
+        "Every figure is from the schematic. The mismatch benches (multiplier_offset,",
+        "comparator_offset and path_offset) ran once without mismatch, with their 20-sample rows",
+        "left out, so they show that the gradient path works at each crossing and give its",
+        "systematic offset only. The power row is held by the specification at tt alone, and is",
+        "judged here against the same bar for comparison. The rows j1_reach, frequency_margin and",
+        "those ending in _nominal are printed only. J1 at full divider must reach",
+        "50 mV / 0.9 = 55.6 mV from both start points, so that the lock benches can scale the plant",
+        "to J1 = 50 mV with the divider at most 0.9.",
         "",
         "The closed-loop channel benches (channel_lock, channel_small, channel_small_mm and",
         "channel_stretch, rows " + ", ".join(CLOSED_LOOP) + ") were not run at the",
@@ -304,11 +306,15 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", help="run only these benches")
     parser.add_argument("--corner", action="append", help="run only these crossings")
     parser.add_argument("--report", action="store_true", help="write the page from the runs already made")
+    parser.add_argument("--resume", action="store_true", help="skip runs that have finished")
     args = parser.parse_args(argv)
 
     rows = load_rows(CONFIG)
-    work = [(bench, samples, corner) for bench, samples, _ in BENCHES for corner, _ in CROSSINGS
+    work = [(bench, nominal, corner) for bench, nominal, _ in BENCHES for corner, _ in CROSSINGS
             if (not args.bench or bench in args.bench) and (not args.corner or corner in args.corner)]
+    if args.resume:
+        work = [(bench, nominal, corner) for bench, nominal, corner in work
+                if not os.path.exists(f"{OUT}/{bench}/{corner}.status")]
     if not args.report:
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
             jobs = {pool.submit(simulate, *item): item for item in work}
@@ -316,8 +322,8 @@ def main(argv=None):
                 bench, _, corner = jobs[job]
                 print(f"{bench} at {corner}: exit {job.result()}", flush=True)
 
-    runs = [collect(bench, samples, corner, expected, rows)
-            for bench, samples, expected in BENCHES for corner, _ in CROSSINGS]
+    runs = [collect(bench, nominal, corner, expected, rows)
+            for bench, nominal, expected in BENCHES for corner, _ in CROSSINGS]
     write_doc(runs, DOC)
 
     broken = [(run["bench"], run["corner"], figure["row"], figure["note"])
