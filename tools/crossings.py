@@ -147,8 +147,9 @@ def figures(table_text, values_text, expected, rows):
         entry = table.get(row.get("about", name))
         found = values.get(name)
         if entry is None or not found:
+            note = "no figure in the run's reports" if entry is None else entry["Status"]
             result.append({"row": name, "bar": bar_text(row), "values": [], "worst": None,
-                           "verdict": "failed", "note": "no figure in the run's reports"})
+                           "verdict": "failed", "note": note})
             continue
         try:
             worst = float(entry["Worst"])
@@ -220,6 +221,10 @@ def collect(bench, nominal, corner, expected, rows):
         run["figures"] = failed(expected, rows, note)
     except ReportError as error:
         run["figures"] = failed(expected, rows, f"unreadable reports: {error}")
+    if run["exit"]:
+        for figure in run["figures"]:
+            if figure["verdict"] == "failed":
+                figure["note"] += f", signoff exit {run['exit']}"
     return run
 
 
@@ -294,6 +299,11 @@ def write_doc(runs, path):
             run = next(run for run in runs if run["bench"] == bench and run["corner"] == corner)
             cpu = "none" if run["cpu_s"] is None else f"{run['cpu_s']:.0f} s"
             lines.append(f"     - {cpu}")
+    lines.append("   * - all benches")
+    for corner, _ in CROSSINGS:
+        times = [run["cpu_s"] for run in runs if run["corner"] == corner]
+        total = "incomplete" if None in times else f"{sum(times):.0f} s"
+        lines.append(f"     - {total}")
     lines.append("")
 
     with open(path, "w") as handle:
