@@ -49,7 +49,7 @@ sim: rtl
 	$(PYTHON) tools/plot_lock.py build/signoff/drawtune.sim.channel_lock/spec/channel_lock/tt doc/lock_tt.png
 
 # CROSSED CORNERS
-# outside CI: the short block benches at the crossed corners, written into doc/crossings.rst
+# short block benches at the crossed corners, outside CI
 crossings: rtl
 	$(PYTHON) tools/crossings.py
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Runs the short block benches at the crossed corners and writes doc/crossings.rst."""
 import argparse
 import concurrent.futures
 import csv
@@ -311,7 +310,7 @@ def write_doc(runs, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Short block benches at the crossed corners, into doc/crossings.rst")
     parser.add_argument("--jobs", type=int, default=2, help="runs at once")
     parser.add_argument("--bench", action="append", help="run only these benches")
     parser.add_argument("--corner", action="append", help="run only these crossings")
