@@ -80,6 +80,7 @@ share.
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the sequencer models, runs the closed-loop lock at tt (bench channel_lock) and plots u against time into doc/lock_tt.png |
+| `make crossings` | Runs each block's shortest bench once at six crossed corners of process, supply, temperature and poly and MIM spread (tools/crossings.toml, outside CI) and writes doc/crossings.rst. It fails when a run crashes or leaves a figure out |
 | `make test` | Builds everything, runs the pytest tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR |
 
 The project needs `signoff`, the sign-off tool installed on this machine kind, besides ngspice,
