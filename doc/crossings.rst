@@ -35,8 +35,9 @@ those ending in _nominal are printed only. J1 at full divider must reach
 to J1 = 50 mV with the divider at most 0.9.
 
 The closed-loop channel benches (channel_lock, channel_small, channel_small_mm and
-channel_stretch, rows function_typical, lock, small_metric, small_metric_mismatch, small_metric_3mv) were not run at the
-crossings, because one of them takes tens of CPU minutes.
+channel_stretch) were not run at the crossings, so their rows are listed as not run.
+Each of them runs two pre-runs and a 5 ms closed loop for every start side, and one
+closed loop alone took 158 s of CPU at tt.
 
 ss_cold_rc_high (ss, 0 C, 1.62 V, res and cap high)
 ---------------------------------------------------

@@ -264,8 +264,9 @@ def write_doc(runs, path):
         "to J1 = 50 mV with the divider at most 0.9.",
         "",
         "The closed-loop channel benches (channel_lock, channel_small, channel_small_mm and",
-        "channel_stretch, rows " + ", ".join(CLOSED_LOOP) + ") were not run at the",
-        "crossings, because one of them takes tens of CPU minutes.",
+        "channel_stretch) were not run at the crossings, so their rows are listed as not run.",
+        "Each of them runs two pre-runs and a 5 ms closed loop for every start side, and one",
+        "closed loop alone took 158 s of CPU at tt.",
         "",
     ]
 
