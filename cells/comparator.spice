@@ -39,9 +39,12 @@ XRload_p vdd out_p vss sky130_fd_pr__res_high_po w=0.35 l=15560
 XRload_n vdd out_n vss sky130_fd_pr__res_high_po w=0.35 l=15560
 
 * OFFSET STORAGE
-* about 100 fF each, top plate on the latch side
-XCstore_p latch_p out_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCstore_n latch_n out_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* about 200 fF each as two 7 um units, drawn ABBA; top plate on the latch side
+* Twice the first cut's, so the larger second stage pair keeps the preamp gain near 5.5 at its gates.
+XCstore_p_a latch_p out_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCstore_p_b latch_p out_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCstore_n_a latch_n out_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCstore_n_b latch_n out_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMclamp_p latch_p az_clamp clamp_level vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMclamp_n latch_n az_clamp clamp_level vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -51,18 +54,21 @@ XMclamp_n latch_n az_clamp clamp_level vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * ngspice stepped over the strobe edge, even with 20 mV at the input.
 * 10 nA tail
 XMgain_tail gain_tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gm/ID near 27 at 5 nA, L = 2 um for matching
-XMgain_a gain_mirror latch_p gain_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgain_b gain_out latch_n gain_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm/ID near 27 at 5 nA, 16 um2 each for matching
+XMgain_a gain_mirror latch_p gain_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgain_b gain_out latch_n gain_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gm/ID 20 at 5 nA, lvt for headroom at ss_cold
-XMmirror_diode gain_mirror gain_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMmirror_copy gain_out gain_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* 45 um2 each: the lvt pfet's threshold spread is about 2.5 times the lvt nfet's, and this mirror
+* set most of the residual offset after auto-zero at 1.4/2.
+XMmirror_diode gain_mirror gain_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.6 L=8 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMmirror_copy gain_out gain_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.6 L=8 ad=1.624 as=1.624 pd=11.78 ps=11.78
 * Parked on its balanced point while az is high, so it need not slew from a rail in S2.
 * The output node carries about 40 fF and the slew from a rail took the whole slot.
 XMpark_gain gain_out az_bar gain_mirror vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * THIRD STAGE
-* Same pfet and current density as the mirror, so it trips where the second stage balances.
+* Same pfet and W/L as the mirror, so it trips where the second stage balances. Its own spread
+* is divided by the second stage gain, so it keeps the small size.
 * level is low when in_p > in_n
 XMdrive_p level gain_out vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * about 5 nA from the 10 nA diode at twice the length

@@ -1,0 +1,88 @@
+Comparator residual offset
+==========================
+
+The comparator stores the preamp's output offset on two MIM capacitors while its inputs are
+shorted, so the preamp's own offset cancels. What is left after auto-zero is set by the parts that
+act after the storage or that move charge onto it:
+
+- the second stage and everything behind it (its input pair, its pfet mirror, the level stage and
+  the latch), divided by the preamp gain at the second stage gates;
+- unequal charge from the two clamp switches when az_clamp falls;
+- the input switch that moves the gate of the positive input device from in_n to in_p.
+
+The preamp gain from the input to the second stage gates was about 5.5, not 8, because the
+storage capacitors divide against the gate and wiring capacitance of the second stage.
+
+Shares in the first cut
+-----------------------
+
+Every figure is from the schematic, at tt, with comparator_offset over the 20 fixed-seed mismatch
+samples (``signoff sim signoff/drawtune.toml comparator_offset --corner tt --samples 20``). To
+take one group out, its devices got the kit's ``mult`` parameter at 10000 in a scratch copy of the
+cell. That parameter enters only the mismatch terms of the kit models, so it removes the group's
+mismatch and leaves its sizes, currents and charge untouched. Each copy was run on the same seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Residual sigma (mV)
+   * - first cut as committed
+     - 1.20
+   * - every device after the storage capacitors without mismatch
+     - 0.063
+   * - clamp switches without mismatch
+     - 1.21
+   * - input switches without mismatch
+     - 1.20
+   * - second stage input pair alone without mismatch
+     - 1.13
+
+A probe run of the same bench with a 0.45 ms interval of zero input gave the step across the
+storage nodes at the release of the clamp. Referred to the input it was 0.023 mV sigma.
+
+So nearly all of the residual came from after the storage. The input pair of the second stage
+(lvt nfet, 2/2 um) held about 0.4 mV of it. The rest came from the lvt pfet mirror (1.4/2 um),
+whose threshold spread in the kit's mismatch model is about 2.5 times that of the lvt nfet. The
+clamp and input switches each held well under 0.1 mV.
+
+Fix
+---
+
+We enlarged the devices that set the share and kept every current:
+
+- the second stage pair from 2/2 um to 4/4 um, drawn as four fingers each in common centroid;
+- the mirror from 1.4/2 um to 5.6/8 um, 16 times the area;
+- each storage capacitor from about 100 fF to about 200 fF (two 7 um units), to make up for the
+  larger gate capacitance of the second stage.
+
+The level stage pfet keeps 1.4/2 um, with the mirror's W/L, because its spread is divided by the
+gain of the second stage. The supply current is unchanged, since only areas grew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic, tt)
+     - First cut
+     - After the fix
+   * - comparator_offset, raw sigma, 20 samples (mV)
+     - 2.61
+     - 2.74
+   * - comparator_offset, residual sigma, 20 samples (mV)
+     - 1.20
+     - 0.64
+   * - preamp gain to the second stage gates, mean of 20 samples (probe run)
+     - 5.5
+     - 4.7
+
+The larger gates lowered the gain to the second stage by about 15%, which is why the residual fell
+by 1.9 and not by the 3 to 4 that the areas alone would give. Two more scratch runs on the fixed
+cell, same bench and seeds, show where the rest sits: with the second stage pair and the mirror
+free of mismatch the residual was 0.071 mV, and with the level stage devices free of it 0.63 mV.
+The pair and the mirror still hold nearly all of it, and a larger mirror would slow the second
+stage's nodes further.
+
+The path offset at tt without mismatch (``signoff sim signoff/drawtune.toml path_offset --corner tt
+--samples 0``, schematic) was -0.031 mV on the first cut and 0.0002 mV after the fix. Its 20-sample
+row was not run here. The supply current was not simulated again, because every bias current and
+W/L stayed as it was.
