@@ -6,9 +6,9 @@ KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid rtl sim test clean
+.PHONY: all gmid rtl gds layout_plot sim test clean
 
-all: gmid rtl
+all: gmid rtl gds
 
 # GM/ID TABLES
 gmid: build/gmid/tables.done
@@ -42,6 +42,16 @@ build/rtl/sequencer_gates.v: rtl/sequencer.sv rtl/synth.ys
 
 build/rtl/sequencer_gates.spice: build/rtl/sequencer_gates.v tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< $(KIT_SPICE) $@
+
+# LAYOUT
+gds: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.py
+	mkdir -p build/gds
+	$(PYTHON) layout/comparator.py $@
+
+layout_plot: build/gds/comparator.gds
+	$(PYTHON) tools/plot_layout.py $< doc/comparator_layout.png
 
 # MAIN JOB
 sim: rtl

@@ -32,11 +32,13 @@ XMtail tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4 ad=0.29 as=0.29 p
 * lvt pair at gm/ID near 27, for inputs down to 0.5 V
 XMin_p out_n gate_p tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMin_n out_p gate_n tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 15.5 MOhm loads, gain near 8 at the latch inputs
+* 15.1 MOhm loads, gain near 8 at the preamp outputs
 * 325 Ohm/sq poly with its linear model: a chain of xhigh poly here settled on a false solution with
 * out_p at -0.95 V in a closed-loop run at ss_cold, after which every decision was 1.
-XRload_p vdd out_p vss sky130_fd_pr__res_high_po w=0.35 l=15560
-XRload_n vdd out_n vss sky130_fd_pr__res_high_po w=0.35 l=15560
+* 0.4 um wide, because the drawn 0.35 um width extracts as res_high_po_0p35 with a nonlinear model.
+* l is the drawn meander as Magic extracts it.
+XRload_p vdd out_p vss sky130_fd_pr__res_high_po w=0.4 l=18105
+XRload_n vdd out_n vss sky130_fd_pr__res_high_po w=0.4 l=18105
 
 * OFFSET STORAGE
 * about 200 fF each as two 7 um units, drawn ABBA; top plate on the latch side
@@ -123,30 +125,5 @@ XChold_n held_bar vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * output
 XMout_n dec held_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMout_p dec held_bar vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* WIRE ESTIMATES
-* preamp outputs to the storage capacitors and on to the latch gates
-Cw_out_p out_p vss 10f
-Cw_out_n out_n vss 10f
-Cw_latch_p latch_p vss 5f
-Cw_latch_n latch_n vss 5f
-* second stage output and the level line to the latch
-Cw_gain_out gain_out vss 3f
-Cw_level level vss 5f
-* short local routes inside the second stage, latch, keeper and output
-* Without them the closed-loop benches stopped on a too small time step at ss_cold.
-Cw_gain_mirror gain_mirror vss 2f
-Cw_gain_tail gain_tail vss 2f
-Cw_level_bar level_bar vss 2f
-Cw_latch_tail latch_tail vss 2f
-Cw_node_a node_a vss 2f
-Cw_node_b node_b vss 2f
-Cw_decide_a decide_a vss 2f
-Cw_decide_b decide_b vss 2f
-Cw_set_a set_a vss 1f
-Cw_set_b set_b vss 1f
-Cw_keep_high keep_high vss 2f
-Cw_keep_low keep_low vss 2f
-Cw_dec dec vss 5f
 
 .ends comparator

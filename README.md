@@ -79,6 +79,8 @@ share.
 
 | Command | What it does |
 |---|---|
+| `make all` | Builds the gm/ID tables, the sequencer models and the comparator's GDS (build/gds/comparator.gds) |
+| `make layout_plot` | Draws doc/comparator_layout.png from the comparator's GDS |
 | `make sim` | Builds the sequencer models, runs the closed-loop lock at tt (bench channel_lock) and plots u against time into doc/lock_tt.png |
 | `make test` | Builds everything, runs the pytest tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR |
 
@@ -95,7 +97,8 @@ signoff/pending, which CI prints.
 | cells/ | One SPICE subcircuit a block, and the top cell drawtune.spice that joins them with the kit buffers of the logic outputs |
 | benches/ | Plain ngspice benches, the plant, the shared closed-loop deck channel.inc and its window measurements (measure.py) |
 | rtl/ | The sequencer in SystemVerilog, its d_cosim vector wrapper and the Yosys script for the gate netlist |
-| tools/ | gm/ID tables from kit sweeps, the gate-netlist to SPICE converter and the lock plot |
+| layout/ | The gdstk script that draws the comparator with its switches and capacitors |
+| tools/ | gm/ID tables from kit sweeps, the gate-netlist to SPICE converter and the lock and layout plots |
 | tests/ | pytest tests, their input cases and the planted faults |
 | doc/ | The review table, the notes on design failures and the plots |
 | signoff/ | The configuration, the copy of the locked limits and the pending list |
