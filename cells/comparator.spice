@@ -41,12 +41,13 @@ XRload_p vdd out_p vss sky130_fd_pr__res_high_po w=0.4 l=18105
 XRload_n vdd out_n vss sky130_fd_pr__res_high_po w=0.4 l=18105
 
 * OFFSET STORAGE
-* about 200 fF each as two 7 um units, drawn ABBA; top plate on the latch side
-* Twice the first cut's, so the larger second stage pair keeps the preamp gain near 5.5 at its gates.
-XCstore_p_a latch_p out_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCstore_p_b latch_p out_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCstore_n_a latch_n out_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCstore_n_b latch_n out_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* about 290 fF each as two 8.5 um units, drawn ABBA; top plate on the latch side
+* Large against the second stage gates and the drawn tracks on the latch nodes, which divide the
+* preamp gain before the second stage.
+XCstore_p_a latch_p out_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCstore_p_b latch_p out_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCstore_n_a latch_n out_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCstore_n_b latch_n out_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XMclamp_p latch_p az_clamp clamp_level vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMclamp_n latch_n az_clamp clamp_level vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -54,12 +55,13 @@ XMclamp_n latch_n az_clamp clamp_level vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * Continuous-time gain after the storage capacitors, so the latch is handed a logic level.
 * A StrongARM fed from the storage nodes could be left on its balanced point when
 * ngspice stepped over the strobe edge, even with 20 mV at the input.
-* 10 nA tail
-XMgain_tail gain_tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gm/ID near 27 at 5 nA, 16 um2 each for matching
+* 20 nA tail: at 10 nA the drawn stage moved its output too little in one slot for a 1 mV
+* input at ff_hot
+XMgain_tail gain_tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm/ID near 27 at 10 nA, 16 um2 each for matching
 XMgain_a gain_mirror latch_p gain_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMgain_b gain_out latch_n gain_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gm/ID 20 at 5 nA, lvt for headroom at ss_cold
+* gm/ID 20 at 10 nA, lvt for headroom at ss_cold
 * 45 um2 each: the lvt pfet's threshold spread is about 2.5 times the lvt nfet's, and this mirror
 * set most of the residual offset after auto-zero at 1.4/2.
 XMmirror_diode gain_mirror gain_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.6 L=8 ad=1.624 as=1.624 pd=11.78 ps=11.78
@@ -73,8 +75,8 @@ XMpark_gain gain_out az_bar gain_mirror vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.1
 * is divided by the second stage gain, so it keeps the small size.
 * level is low when in_p > in_n
 XMdrive_p level gain_out vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
-* about 5 nA from the 10 nA diode at twice the length
-XMdrive_n level bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 10 nA, the current of one side of the second stage
+XMdrive_n level bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * held low while az is high, to keep the inverter out of its crowbar region
 XMpark_level level az vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * long inverter limits the crowbar current while level moves

@@ -30,9 +30,12 @@ LVTN = (125, 44)
 PORTS = ["vdd", "vss", "ibias", "in_p", "in_n", "az", "az_clamp", "strobe", "dec"]
 
 TRACK_PITCH = 0.5  # signal track to shield
+QUIET_PITCH = 0.8  # the same for high-impedance nets, to halve their capacitance to the shields
 TRACK_WIDTH = 0.3
 SHIELD_WIDTH = 0.3
 VSS_BAR = 7.0
+QUIET = ["latch_p", "latch_n", "gain_out", "gain_mirror", "gain_tail", "out_p", "out_n", "gate_p", "gate_n",
+         "level"]
 RISER = 0.26
 ROW_GAP = 1.0    # bank edge to the gate contacts of a row
 STRIP_GAP = 1.2  # between strips of one row
@@ -42,7 +45,8 @@ STRIP_GAP = 1.2  # between strips of one row
 RESISTOR_LEGS = 120
 RESISTOR_LEG = 150.0
 RESISTOR_WIDTH = 0.4
-MIM_SIZE = 7.0  # every capacitor unit, about 100 fF
+HOLD_SIZE = 7.0  # about 100 fF
+STORAGE_SIZE = 8.5  # about 145 fF, two units a side
 
 
 def snap(value):
@@ -78,9 +82,9 @@ class Row:
 
 
 # MOS STRIP
-def strip(row, kind, width, length, gates, columns, lvt=False):
+def strip(row, kind, width, length, gates, columns, lvt=False, contact=None):
     """One diffusion with len(gates) fingers; columns are the source and drain nets between them."""
-    contact = max(0.29, 0.8 - length)
+    contact = contact or max(0.29, 0.8 - length)
     pad_top = width + 0.51
     base = -ROW_GAP - pad_top
     x0 = row.x
@@ -206,37 +210,47 @@ def build(path):
     bottom.x = top.x = 8.0
 
     # NFET ROW
-    strip(bottom, "n", 1, 4, ["bias_n"], ["bias_n", "vss"])
-    strip(bottom, "n", 0.42, 8, ["clamp_level"], ["clamp_level", "vss"])
-    strip(bottom, "n", 1, 4, ["bias_n"] * 4, ["vss", "tail"] * 2 + ["vss"])
-    # preamp pair, AABBBBAA with tail dummies at the ends
-    a, b = "gate_p", "gate_n"
-    strip(bottom, "n", 1, 2, ["tail", a, a, b, b, b, b, a, a, "tail"],
-          ["tail", "tail", "out_n", "tail", "out_p", "tail", "out_p", "tail", "out_n", "tail", "tail"], lvt=True)
-    strip(bottom, "n", 0.42, 0.15, ["az_clamp", "az_clamp"], ["latch_p", "clamp_level", "latch_n"])
-    strip(bottom, "n", 1, 4, ["bias_n"], ["gain_tail", "vss"])
-    # second stage pair, same pattern
-    a, b = "latch_p", "latch_n"
-    strip(bottom, "n", 1, 4, ["gain_tail", a, a, b, b, b, b, a, a, "gain_tail"],
-          ["gain_tail", "gain_tail", "gain_mirror", "gain_tail", "gain_out", "gain_tail", "gain_out",
-           "gain_tail", "gain_mirror", "gain_tail", "gain_tail"], lvt=True)
-    strip(bottom, "n", 1, 8, ["bias_n"], ["level", "vss"])
-    strip(bottom, "n", 0.42, 0.15, ["az"], ["level", "vss"])
-    strip(bottom, "n", 0.42, 2, ["level"], ["level_bar", "vss"])
-    strip(bottom, "n", 0.42, 0.15, ["az"], ["az_bar", "vss"])
-    strip(bottom, "n", 0.42, 0.15, ["az_bar", "az"], ["in_p", "gate_p", "in_n"])
-    strip(bottom, "n", 0.42, 0.15, ["vdd"], ["gate_n", "in_n"])
-    # latch
+    # signal flow from right to left: loads, preamp, storage, second stage, level stage, latch
     strip(bottom, "n", 2, 0.15, ["strobe"], ["latch_tail", "vss"])
     strip(bottom, "n", 1, 0.15, ["level_bar", "level"], ["node_a", "latch_tail", "node_b"])
     strip(bottom, "n", 1, 0.15, ["decide_b"], ["decide_a", "node_a"])
     strip(bottom, "n", 1, 0.15, ["decide_a"], ["decide_b", "node_b"])
-    # hold
     strip(bottom, "n", 0.42, 0.15, ["decide_a", "decide_b"], ["set_a", "vss", "set_b"])
     strip(bottom, "n", 0.42, 0.15, ["set_a", "set_b"], ["held_bar", "vss", "held"])
     strip(bottom, "n", 0.42, 4, ["bias_n"], ["keep_low", "vss"])
     strip(bottom, "n", 0.42, 0.15, ["held_bar", "held"], ["held", "keep_low", "held_bar"])
     strip(bottom, "n", 0.42, 0.15, ["held_bar"], ["dec", "vss"])
+    strip(bottom, "n", 0.42, 2, ["level"], ["level_bar", "vss"])
+    strip(bottom, "n", 0.42, 0.15, ["az"], ["level", "vss"])
+    strip(bottom, "n", 1, 4, ["bias_n"], ["level", "vss"])
+    second_stage = bottom.x
+    strip(bottom, "n", 2, 4, ["bias_n"], ["gain_tail", "vss"])
+    # second stage pair, AABBBBAA with tail dummies at the ends
+    a, b = "latch_p", "latch_n"
+    # Wide contacts keep the gate risers 2 um from the drain risers: wiring between gain_out and
+    # latch_n is multiplied by the stage's gain and cost a third of the preamp gain.
+    strip(bottom, "n", 1, 4, ["gain_tail", a, a, b, b, b, b, a, a, "gain_tail"],
+          ["gain_tail", "gain_tail", "gain_mirror", "gain_tail", "gain_out", "gain_tail", "gain_out",
+           "gain_tail", "gain_mirror", "gain_tail", "gain_tail"], lvt=True, contact=1.5)
+    strip(bottom, "n", 0.42, 0.15, ["az_clamp", "az_clamp"], ["latch_p", "clamp_level", "latch_n"])
+
+    # storage capacitors, ABBA
+    bottom.x += 1.0
+    for top_net, bottom_net in (("latch_p", "out_p"), ("latch_n", "out_n"),
+                                ("latch_n", "out_n"), ("latch_p", "out_p")):
+        mim(bottom, STORAGE_SIZE, top_net, bottom_net)
+    bottom.x += 1.0
+
+    # preamp pair, same pattern
+    a, b = "gate_p", "gate_n"
+    strip(bottom, "n", 1, 2, ["tail", a, a, b, b, b, b, a, a, "tail"],
+          ["tail", "tail", "out_n", "tail", "out_p", "tail", "out_p", "tail", "out_n", "tail", "tail"], lvt=True)
+    strip(bottom, "n", 1, 4, ["bias_n"] * 4, ["vss", "tail"] * 2 + ["vss"])
+    strip(bottom, "n", 0.42, 0.15, ["az_bar", "az"], ["in_p", "gate_p", "in_n"])
+    strip(bottom, "n", 0.42, 0.15, ["vdd"], ["gate_n", "in_n"])
+    strip(bottom, "n", 0.42, 0.15, ["az"], ["az_bar", "vss"])
+    strip(bottom, "n", 1, 4, ["bias_n"], ["bias_n", "vss"])
+    strip(bottom, "n", 0.42, 8, ["clamp_level"], ["clamp_level", "vss"])
     nfet_end = bottom.x - STRIP_GAP
     tap_strip(bottom, "p", 6.0, nfet_end)
     bottom.risers.append((6.4, bottom.bottom - 0.6 - 0.45, "vss"))
@@ -247,17 +261,6 @@ def build(path):
     serpentine(bottom, RESISTOR_LEGS, RESISTOR_LEG, RESISTOR_WIDTH, "vdd", "out_n")
 
     # PFET ROW
-    strip(top, "p", 2.4, 2, ["ibias"] * 10, ["vdd", "ibias"] * 5 + ["vdd"])
-    strip(top, "p", 2.4, 2, ["ibias"] * 10, ["vdd", "bias_n"] * 5 + ["vdd"])
-    strip(top, "p", 2.4, 2, ["ibias"] * 10, ["vdd", "clamp_level"] * 5 + ["vdd"])
-    strip(top, "p", 2.4, 2, ["ibias"], ["keep_high", "vdd"])
-    strip(top, "p", 0.84, 0.15, ["az"], ["az_bar", "vdd"])
-    strip(top, "p", 0.42, 0.15, ["az", "az_bar"], ["in_p", "gate_p", "in_n"])
-    strip(top, "p", 0.42, 0.15, ["vss"], ["gate_n", "in_n"])
-    strip(top, "p", 5.6, 8, ["gain_mirror", "gain_mirror"], ["gain_mirror", "vdd", "gain_out"], lvt=True)
-    strip(top, "p", 0.42, 0.15, ["az_bar"], ["gain_out", "gain_mirror"])
-    strip(top, "p", 1.4, 2, ["gain_out"], ["level", "vdd"], lvt=True)
-    strip(top, "p", 0.42, 2, ["level"], ["level_bar", "vdd"])
     strip(top, "p", 1, 0.15, ["decide_b", "decide_a"], ["decide_a", "vdd", "decide_b"])
     strip(top, "p", 0.42, 0.15, ["strobe", "strobe"], ["decide_a", "vdd", "decide_b"])
     strip(top, "p", 0.42, 0.15, ["strobe", "strobe"], ["node_a", "vdd", "node_b"])
@@ -265,18 +268,28 @@ def build(path):
     strip(top, "p", 0.42, 0.15, ["decide_a", "decide_b"], ["held", "vdd", "held_bar"])
     strip(top, "p", 0.42, 0.15, ["held_bar", "held"], ["held", "keep_high", "held_bar"])
     strip(top, "p", 0.84, 0.15, ["held_bar"], ["dec", "vdd"])
+    strip(top, "p", 0.42, 2, ["level"], ["level_bar", "vdd"])
+    # level stage and mirror above the second stage pair
+    top.x = max(top.x, second_stage - 4.0)
+    strip(top, "p", 1.4, 2, ["gain_out"], ["level", "vdd"], lvt=True)
+    strip(top, "p", 0.42, 0.15, ["az_bar"], ["gain_out", "gain_mirror"])
+    strip(top, "p", 5.6, 8, ["gain_mirror", "gain_mirror"], ["gain_mirror", "vdd", "gain_out"], lvt=True)
+    strip(top, "p", 0.84, 0.15, ["az"], ["az_bar", "vdd"])
+    strip(top, "p", 0.42, 0.15, ["az", "az_bar"], ["in_p", "gate_p", "in_n"])
+    strip(top, "p", 0.42, 0.15, ["vss"], ["gate_n", "in_n"])
+    strip(top, "p", 2.4, 2, ["ibias"], ["keep_high", "vdd"])
+    strip(top, "p", 2.4, 2, ["ibias"] * 10, ["vdd", "ibias"] * 5 + ["vdd"])
+    strip(top, "p", 2.4, 2, ["ibias"] * 10, ["vdd", "bias_n"] * 5 + ["vdd"])
+    strip(top, "p", 2.4, 2, ["ibias"] * 10, ["vdd", "clamp_level"] * 5 + ["vdd"])
     pfet_end = top.x - STRIP_GAP
     yb, yt = tap_strip(top, "n", 6.0, pfet_end)
     top.rect(NWELL, 5.7, yb - 0.3, pfet_end + 0.3, -ROW_GAP + 0.3)
     top.risers.append((6.4, yb + 0.05, "vdd"))
 
-    # STORAGE AND HOLD CAPACITORS
-    # ABBA order for the two storage capacitors
+    # HOLD CAPACITORS
     top.x += 3.0
-    for top_net, bottom_net in (("latch_p", "out_p"), ("latch_n", "out_n"),
-                                ("latch_n", "out_n"), ("latch_p", "out_p"),
-                                ("held", "vss"), ("held_bar", "vss")):
-        mim(top, MIM_SIZE, top_net, bottom_net)
+    for top_net in ("held", "held_bar"):
+        mim(top, HOLD_SIZE, top_net, "vss")
 
     # BANKS
     # One met2 track a net on each side, each between two vss shields, so that no clock or
@@ -289,16 +302,18 @@ def build(path):
                 order.append(riser[2])
         return order
 
-    lower = nets_of(bottom)
-    upper = nets_of(top)
+    # the high-impedance nets take the tracks nearest their rows, so their risers are short
+    lower = sorted(nets_of(bottom), key=lambda net: net not in QUIET)
+    upper = sorted(nets_of(top), key=lambda net: net in QUIET)
     track_y = {}
     shields = []
     y = 0.3
     for side, nets in (("lower", lower), ("upper", upper)):
         for net in nets:
             shields.append(y)
-            track_y[(side, net)] = y + TRACK_PITCH
-            y += 2 * TRACK_PITCH
+            pitch = QUIET_PITCH if net in QUIET else TRACK_PITCH
+            track_y[(side, net)] = y + pitch
+            y += 2 * pitch
     shields.append(y)
     height = y + 0.3
 
@@ -307,7 +322,7 @@ def build(path):
         for x, foot, net, *layer in row.risers:
             spans.setdefault(net, []).append(x)
     strap_x = {}
-    taken = [VSS_BAR]
+    taken = [VSS_BAR] + [riser[0] for row in (bottom, top) for riser in row.risers if len(riser) > 3]
     for net in lower:
         if net in upper and net != "vss":
             x = min(spans[net]) + 0.4
