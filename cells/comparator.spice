@@ -71,12 +71,14 @@ XMmirror_copy gain_out gain_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.6 L=8
 XMpark_gain gain_out az_bar gain_mirror vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * THIRD STAGE
-* Same pfet and W/L as the mirror, so it trips where the second stage balances. Its own spread
-* is divided by the second stage gain, so it keeps the small size.
+* Same pfet and W/L as the mirror, so it trips near the balance of the second stage. Its own
+* spread is divided by the second stage gain, so it keeps the small size.
 * level is low when in_p > in_n
 XMdrive_p level gain_out vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
-* 10 nA, the current of one side of the second stage
-XMdrive_n level bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 15 nA, half again the current of one side of the second stage. The level stage then rests low at
+* the balance of the second stage, and a dip of gain_out early in S2 no longer swings level
+* across the inverter. The shift of the trip point is divided by both gains ahead of it.
+XMdrive_n level bias_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * held low while az is high, to keep the inverter out of its crowbar region
 XMpark_level level az vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * long inverter limits the crowbar current while level moves

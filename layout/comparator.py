@@ -34,8 +34,8 @@ QUIET_PITCH = 0.8  # the same for high-impedance nets, to halve their capacitanc
 TRACK_WIDTH = 0.3
 SHIELD_WIDTH = 0.3
 VSS_BAR = 7.0
-QUIET = ["latch_p", "latch_n", "gain_out", "gain_mirror", "gain_tail", "out_p", "out_n", "gate_p", "gate_n",
-         "level"]
+QUIET = ["in_p", "in_n", "latch_p", "latch_n", "gain_out", "gain_mirror", "gain_tail", "out_p", "out_n",
+         "gate_p", "gate_n", "level"]
 RISER = 0.26
 ROW_GAP = 1.0    # bank edge to the gate contacts of a row
 STRIP_GAP = 1.2  # between strips of one row
@@ -222,7 +222,7 @@ def build(path):
     strip(bottom, "n", 0.42, 0.15, ["held_bar"], ["dec", "vss"])
     strip(bottom, "n", 0.42, 2, ["level"], ["level_bar", "vss"])
     strip(bottom, "n", 0.42, 0.15, ["az"], ["level", "vss"])
-    strip(bottom, "n", 1, 4, ["bias_n"], ["level", "vss"])
+    strip(bottom, "n", 1.5, 4, ["bias_n"], ["level", "vss"])
     second_stage = bottom.x
     strip(bottom, "n", 2, 4, ["bias_n"], ["gain_tail", "vss"])
     # second stage pair, AABBBBAA with tail dummies at the ends
@@ -246,8 +246,10 @@ def build(path):
     strip(bottom, "n", 1, 2, ["tail", a, a, b, b, b, b, a, a, "tail"],
           ["tail", "tail", "out_n", "tail", "out_p", "tail", "out_p", "tail", "out_n", "tail", "tail"], lvt=True)
     strip(bottom, "n", 1, 4, ["bias_n"] * 4, ["vss", "tail"] * 2 + ["vss"])
-    strip(bottom, "n", 0.42, 0.15, ["az_bar", "az"], ["in_p", "gate_p", "in_n"])
-    strip(bottom, "n", 0.42, 0.15, ["vdd"], ["gate_n", "in_n"])
+    # Wide contacts here too: az and az_bar must couple equally onto in_p and in_n, because the
+    # lowpass output holds every kick until the opposite edge, right across the auto-zero.
+    strip(bottom, "n", 0.42, 0.15, ["az_bar", "az"], ["in_p", "gate_p", "in_n"], contact=1.5)
+    strip(bottom, "n", 0.42, 0.15, ["vdd"], ["gate_n", "in_n"], contact=1.5)
     strip(bottom, "n", 0.42, 0.15, ["az"], ["az_bar", "vss"])
     strip(bottom, "n", 1, 4, ["bias_n"], ["bias_n", "vss"])
     strip(bottom, "n", 0.42, 8, ["clamp_level"], ["clamp_level", "vss"])
@@ -275,8 +277,8 @@ def build(path):
     strip(top, "p", 0.42, 0.15, ["az_bar"], ["gain_out", "gain_mirror"])
     strip(top, "p", 5.6, 8, ["gain_mirror", "gain_mirror"], ["gain_mirror", "vdd", "gain_out"], lvt=True)
     strip(top, "p", 0.84, 0.15, ["az"], ["az_bar", "vdd"])
-    strip(top, "p", 0.42, 0.15, ["az", "az_bar"], ["in_p", "gate_p", "in_n"])
-    strip(top, "p", 0.42, 0.15, ["vss"], ["gate_n", "in_n"])
+    strip(top, "p", 0.42, 0.15, ["az", "az_bar"], ["in_p", "gate_p", "in_n"], contact=1.5)
+    strip(top, "p", 0.42, 0.15, ["vss"], ["gate_n", "in_n"], contact=1.5)
     strip(top, "p", 2.4, 2, ["ibias"], ["keep_high", "vdd"])
     strip(top, "p", 2.4, 2, ["ibias"] * 10, ["vdd", "ibias"] * 5 + ["vdd"])
     strip(top, "p", 2.4, 2, ["ibias"] * 10, ["vdd", "bias_n"] * 5 + ["vdd"])
@@ -303,8 +305,9 @@ def build(path):
         return order
 
     # the high-impedance nets take the tracks nearest their rows, so their risers are short
-    lower = sorted(nets_of(bottom), key=lambda net: net not in QUIET)
-    upper = sorted(nets_of(top), key=lambda net: net in QUIET)
+    rank = {net: k for k, net in enumerate(QUIET)}
+    lower = sorted(nets_of(bottom), key=lambda net: rank.get(net, len(QUIET)))
+    upper = sorted(nets_of(top), key=lambda net: -rank.get(net, len(QUIET)))
     track_y = {}
     shields = []
     y = 0.3
