@@ -86,3 +86,52 @@ The path offset at tt without mismatch (``signoff sim signoff/drawtune.toml path
 --samples 0``, schematic) was -0.031 mV on the first cut and 0.0002 mV after the fix. Its 20-sample
 row was not run here. The supply current was not simulated again, because every bias current and
 W/L stayed as it was.
+
+Drawn comparator
+----------------
+
+The layout changed the cell in four ways, each for a reason found on the extracted netlist:
+
+- the loads are 0.4 um wide, because the kit extracts a 0.35 um res_high_po as its 0p35 model,
+  which is nonlinear; l = 18105 um keeps 15.1 MOhm;
+- each storage capacitor is two 8.5 um units (about 290 fF), against the drawn capacitance of the
+  storage nodes;
+- the second stage runs at 20 nA and the level stage pulls down with 15 nA, so the drawn stage
+  decides within one slot at ff_hot; this adds about 10 nA to the supply current, and 20 nA
+  while level is high (estimated from the bias currents, not simulated);
+- the wire-estimate capacitors are gone, since the extraction gives the real ones.
+
+The track bank also had to be drawn with care, because every kick that az or az_bar couples onto
+in_p or in_n stays on the lowpass output until the opposite edge, right across the auto-zero. With
+az_bar 2.5 fF closer to in_p than az, path_offset at tt without mismatch read -0.69 mV on an
+earlier extraction. Wide contacts in the input switches and input tracks next to their rows
+brought that difference to 0.12 fF, and the offset to the -0.12 mV below. The schematic gives
+0.0003 mV, so the rest is probably still drawn coupling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt)
+     - Schematic
+     - Extracted
+   * - comparator_offset, raw sigma, 20 samples (mV)
+     - 2.67
+     - 2.97
+   * - comparator_offset, residual sigma, 20 samples (mV)
+     - 0.74
+     - 1.10
+   * - comparator_offset, residual mean, 20 samples (mV)
+     - -0.10
+     - -0.07
+   * - path_offset without mismatch (mV)
+     - 0.0003
+     - -0.12
+
+The schematic column is the cell as committed with its layout, run with ``--schematic``. The
+extracted column uses the comparator's layout key in the channel configuration, so every bench
+there now simulates the extraction. Part of the larger extracted residual is the lower gain into
+the second stage, because the drawn storage nodes divide it further: a probe run of
+comparator_offset without mismatch gave 3.7 from the input to the second stage gates on the
+extraction, against 4.1 on the schematic. The rest is within what two sets of 20 draws can differ
+by, since the drawn fingers take draws of their own. The 20-sample path_offset row was not run on
+the extraction.

@@ -25,8 +25,12 @@ unity-gain buffer drives u. Every analog block runs in weak inversion from one 1
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) in the `signoff run` that
-`.ci/run` made on this revision, on a clean clone. Rows held at every corner give the worst of tt
+Every figure below comes from the schematic (no block was drawn yet) in the `signoff run` that
+`.ci/run` made on an earlier revision, on a clean clone. The comparator has since been drawn, and
+every bench of the channel configuration now simulates its extraction. It has a configuration of
+its own (signoff/comparator.toml) whose row holds its decisions at plus and minus 1 mV after
+auto-zero at every corner, and the note Comparator residual offset gives its figures. The tables
+have not been run again since. Rows held at every corner give the worst of tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low R and C) and ff_hot (1.98 V, 70 C, high R and C). Rows
 not met, and parts not built yet, are listed with their reasons in signoff/pending.
 
