@@ -30,10 +30,11 @@ LVTN = (125, 44)
 PORTS = ["vdd", "vss", "ibias", "in_p", "in_n", "az", "az_clamp", "strobe", "dec"]
 
 TRACK_PITCH = 0.5  # signal track to shield
-QUIET_PITCH = 0.8  # the same for high-impedance nets, to halve their capacitance to the shields
+QUIET_PITCH = 0.8  # the same, wider, for the high-impedance nets below
 TRACK_WIDTH = 0.3
 SHIELD_WIDTH = 0.3
 VSS_BAR = 7.0
+# high-impedance nets, nearest the rows first
 QUIET = ["in_p", "in_n", "latch_p", "latch_n", "gain_out", "gain_mirror", "gain_tail", "out_p", "out_n",
          "gate_p", "gate_n", "level"]
 RISER = 0.26
