@@ -126,6 +126,9 @@ brought that difference to 0.12 fF, and the offset to the -0.12 mV below. The sc
    * - path_offset without mismatch (mV)
      - 0.0003
      - -0.12
+   * - path_offset, mean -3 sigma to mean +3 sigma, 20 samples (mV)
+     - not run
+     - -1.48 to 1.07
 
 The schematic column is the cell as committed with its layout, run with ``--schematic``. The
 extracted column uses the comparator's layout key in the channel configuration, so every bench
@@ -133,5 +136,8 @@ there now simulates the extraction. Part of the larger extracted residual is the
 the second stage, because the drawn storage nodes divide it further: a probe run of
 comparator_offset without mismatch gave 3.7 from the input to the second stage gates on the
 extraction, against 4.1 on the schematic. The rest is within what two sets of 20 draws can differ
-by, since the drawn fingers take draws of their own. The 20-sample path_offset row was not run on
-the extraction.
+by, since the drawn fingers take draws of their own.
+
+The path_offset row holds on the extraction, but only just: its low end is 0.02 mV inside the
+specification's 1.5 mV. The sample mean is -0.2 mV, most of it the drawn coupling of az and az_bar
+onto the comparator inputs, so that coupling is the first thing to remove next.
