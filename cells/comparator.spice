@@ -32,16 +32,22 @@ XMtail tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4 ad=0.29 as=0.29 p
 * lvt pair at gm/ID near 27, for inputs down to 0.5 V
 XMin_p out_n gate_p tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMin_n out_p gate_n tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 15.5 MOhm loads, gain near 8 at the latch inputs
+* 15.1 MOhm loads, gain near 8 at the preamp outputs
 * 325 Ohm/sq poly with its linear model: a chain of xhigh poly here settled on a false solution with
 * out_p at -0.95 V in a closed-loop run at ss_cold, after which every decision was 1.
-XRload_p vdd out_p vss sky130_fd_pr__res_high_po w=0.35 l=15560
-XRload_n vdd out_n vss sky130_fd_pr__res_high_po w=0.35 l=15560
+* 0.4 um wide, because the drawn 0.35 um width extracts as res_high_po_0p35 with a nonlinear model.
+* l is the drawn meander as Magic extracts it.
+XRload_p vdd out_p vss sky130_fd_pr__res_high_po w=0.4 l=18105
+XRload_n vdd out_n vss sky130_fd_pr__res_high_po w=0.4 l=18105
 
 * OFFSET STORAGE
-* about 100 fF each, top plate on the latch side
-XCstore_p latch_p out_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCstore_n latch_n out_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* about 290 fF each as two 8.5 um units, drawn ABBA; top plate on the latch side
+* Large against the second stage gates and the drawn tracks on the latch nodes, which divide the
+* preamp gain before the second stage.
+XCstore_p_a latch_p out_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCstore_p_b latch_p out_p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCstore_n_a latch_n out_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCstore_n_b latch_n out_n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XMclamp_p latch_p az_clamp clamp_level vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMclamp_n latch_n az_clamp clamp_level vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -49,24 +55,30 @@ XMclamp_n latch_n az_clamp clamp_level vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * Continuous-time gain after the storage capacitors, so the latch is handed a logic level.
 * A StrongARM fed from the storage nodes could be left on its balanced point when
 * ngspice stepped over the strobe edge, even with 20 mV at the input.
-* 10 nA tail
-XMgain_tail gain_tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gm/ID near 27 at 5 nA, L = 2 um for matching
-XMgain_a gain_mirror latch_p gain_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgain_b gain_out latch_n gain_tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gm/ID 20 at 5 nA, lvt for headroom at ss_cold
-XMmirror_diode gain_mirror gain_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMmirror_copy gain_out gain_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* 20 nA tail: at 10 nA the drawn stage moved its output too little in one slot for a 1 mV
+* input at ff_hot
+XMgain_tail gain_tail bias_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm/ID near 27 at 10 nA, 16 um2 each for matching
+XMgain_a gain_mirror latch_p gain_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgain_b gain_out latch_n gain_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 20 at 10 nA, lvt for headroom at ss_cold
+* 45 um2 each: the lvt pfet's threshold spread is about 2.5 times the lvt nfet's, and this mirror
+* set most of the residual offset after auto-zero at 1.4/2.
+XMmirror_diode gain_mirror gain_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.6 L=8 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMmirror_copy gain_out gain_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.6 L=8 ad=1.624 as=1.624 pd=11.78 ps=11.78
 * Parked on its balanced point while az is high, so it need not slew from a rail in S2.
 * The output node carries about 40 fF and the slew from a rail took the whole slot.
 XMpark_gain gain_out az_bar gain_mirror vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * THIRD STAGE
-* Same pfet and current density as the mirror, so it trips where the second stage balances.
+* Same pfet and W/L as the mirror, so it trips near the balance of the second stage. Its own
+* spread is divided by the second stage gain, so it keeps the small size.
 * level is low when in_p > in_n
 XMdrive_p level gain_out vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
-* about 5 nA from the 10 nA diode at twice the length
-XMdrive_n level bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 15 nA, half again the current of one side of the second stage. The level stage then rests low at
+* the balance of the second stage, and a dip of gain_out early in S2 no longer swings level
+* across the inverter. The shift of the trip point is divided by both gains ahead of it.
+XMdrive_n level bias_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * held low while az is high, to keep the inverter out of its crowbar region
 XMpark_level level az vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * long inverter limits the crowbar current while level moves
@@ -117,30 +129,5 @@ XChold_n held_bar vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * output
 XMout_n dec held_bar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMout_p dec held_bar vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* WIRE ESTIMATES
-* preamp outputs to the storage capacitors and on to the latch gates
-Cw_out_p out_p vss 10f
-Cw_out_n out_n vss 10f
-Cw_latch_p latch_p vss 5f
-Cw_latch_n latch_n vss 5f
-* second stage output and the level line to the latch
-Cw_gain_out gain_out vss 3f
-Cw_level level vss 5f
-* short local routes inside the second stage, latch, keeper and output
-* Without them the closed-loop benches stopped on a too small time step at ss_cold.
-Cw_gain_mirror gain_mirror vss 2f
-Cw_gain_tail gain_tail vss 2f
-Cw_level_bar level_bar vss 2f
-Cw_latch_tail latch_tail vss 2f
-Cw_node_a node_a vss 2f
-Cw_node_b node_b vss 2f
-Cw_decide_a decide_a vss 2f
-Cw_decide_b decide_b vss 2f
-Cw_set_a set_a vss 1f
-Cw_set_b set_b vss 1f
-Cw_keep_high keep_high vss 2f
-Cw_keep_low keep_low vss 2f
-Cw_dec dec vss 5f
 
 .ends comparator

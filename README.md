@@ -25,8 +25,12 @@ unity-gain buffer drives u. Every analog block runs in weak inversion from one 1
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) in the `signoff run` that
-`.ci/run` made on this revision, on a clean clone. Rows held at every corner give the worst of tt
+Every figure below comes from the schematic (no block was drawn yet) in the `signoff run` that
+`.ci/run` made on an earlier revision, on a clean clone. The comparator has since been drawn, and
+every bench of the channel configuration now simulates its extraction. It has a configuration of
+its own (signoff/comparator.toml) whose row holds its decisions at plus and minus 1 mV after
+auto-zero at every corner, and the note Comparator residual offset gives its figures. The tables
+have not been run again since. Rows held at every corner give the worst of tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low R and C) and ff_hot (1.98 V, 70 C, high R and C). Rows
 not met, and parts not built yet, are listed with their reasons in signoff/pending.
 
@@ -79,6 +83,8 @@ share.
 
 | Command | What it does |
 |---|---|
+| `make all` | Builds the gm/ID tables, the sequencer models and the comparator's GDS (build/gds/comparator.gds) |
+| `make layout_plot` | Draws doc/comparator_layout.png from the comparator's GDS |
 | `make sim` | Builds the sequencer models, runs the closed-loop lock at tt (bench channel_lock) and plots u against time into doc/lock_tt.png |
 | `make crossings` | Runs each block's shortest bench once at six crossed corners of process, supply, temperature and poly and MIM spread (tools/crossings.toml, outside CI) and writes doc/crossings.rst. It fails when a run crashes or leaves a figure out |
 | `make test` | Builds everything, runs the pytest tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR |
@@ -96,7 +102,8 @@ signoff/pending, which CI prints.
 | cells/ | One SPICE subcircuit a block, and the top cell drawtune.spice that joins them with the kit buffers of the logic outputs |
 | benches/ | Plain ngspice benches, the plant, the shared closed-loop deck channel.inc and its window measurements (measure.py) |
 | rtl/ | The sequencer in SystemVerilog, its d_cosim vector wrapper and the Yosys script for the gate netlist |
-| tools/ | gm/ID tables from kit sweeps, the gate-netlist to SPICE converter and the lock plot |
+| layout/ | The gdstk script that draws the comparator with its switches and capacitors |
+| tools/ | gm/ID tables from kit sweeps, the gate-netlist to SPICE converter and the lock and layout plots |
 | tests/ | pytest tests, their input cases and the planted faults |
 | doc/ | The review table, the notes on design failures and the plots |
 | signoff/ | The configuration, the copy of the locked limits and the pending list |
