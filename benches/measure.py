@@ -143,14 +143,20 @@ def release_time(trace, level):
 
 
 def next_divider(target, divider, j1, previous=None):
-    """Divider for the target J1: proportional from one point, secant from two."""
+    """Divider for the target J1: proportional from one point, secant from two.
+
+    J1 read over one dither period carries a few percent of noise from run to run, which a secant
+    through two close points turns into a large step. The secant is taken only where its slope lies
+    between half and four times J1 over the divider, and the proportional step otherwise.
+    """
+    proportional = divider * target / j1
     if previous is not None:
         previous_divider, previous_j1 = previous
         if abs(j1 - previous_j1) > 1e-3 * target and abs(divider - previous_divider) > 1e-6:
             slope = (j1 - previous_j1) / (divider - previous_divider)
-            if slope > 0:
+            if 0.5 * j1 / divider <= slope <= 4 * j1 / divider:
                 return divider + (target - j1) / slope
-    return divider * target / j1
+    return proportional
 
 
 def prerun(path, target, vdd, end, divider=1.0, previous=None):

@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before any design work (drawtune design review of the plan, findings
 R1 to R9). Each finding came with a failing case worked through the architecture's own numbers. A
 second set of cases came later from reading the architecture and the specification, without
-simulation (S1 below). The first cut was reviewed again once it locked at typical (F rows). The
+simulation (S1 below). F1 to F7 come from the review of the first cut, held on the whole channel
+in transistors after it locked at typical. The first cut was reviewed again once it locked at typical (F rows). The
 table keeps the failing case, its severity, the fix and the bench or run that now covers it.
 
 .. list-table::
@@ -86,6 +87,27 @@ table keeps the failing case, its severity, the fix and the bench or run that no
        phase_inv to that table.
      - ``oscillator`` measures the lag of all six settings (project row reference_phase, at most 20
        degrees of error, where a wrong tap or polarity gives 60 or more).
+   * - F1
+     - At ss_cold the lower start side of channel_lock reached J1 = 48.5 mV with the plant's divider at
+       1, so the lock row had no figure there. The plant's slope 250 mV below the optimum fell from 0.75
+       to 0.65 because its two knees moved apart with the thresholds.
+     - major
+     - The plant's clamp and floor come through replicas of its branch diodes, so the knees stay put at
+       every corner, and its divider is 40 MOhm a side. Cc takes 0.94 of the hold node, which raises
+       the dither at u to about 100 mV at the same step size. The ring bias units grew to 2 x 8 um so
+       the dither holds over mismatch.
+     - ``channel_lock`` at every corner (rows lock and, for the project, lock_divider at most 0.9 on
+       both sides). ``oscillator`` and ``oscillator_mm`` (dither_amplitude and
+       dither_amplitude_mismatch, at least 88 mV). doc/crossings.rst for the crossed corners.
+   * - F2
+     - path_offset spanned -1.29 to +1.15 mV over 20 samples before the comparator was drawn, with
+       little room for the extraction.
+     - major
+     - The breakdown by block (doc/path_offset_breakdown.rst) found the lowpass's own offset the largest
+       share, not the multiplier's. The multiplier's current was doubled, which doubles the gain ahead
+       of the lowpass. The comparator's second stage and mirror were enlarged (Comparator residual
+       offset).
+     - ``path_offset`` at 20 samples at tt with the comparator extracted, and ``make offset-breakdown``.
    * - F3
      - The oscillator and path offset benches measured in nutmeg loops that no test covered, so a
        swapped edge or sign would have passed.
@@ -103,8 +125,22 @@ table keeps the failing case, its severity, the fix and the bench or run that no
    * - F5
      - u rose to about 1.65 V for some 50 us during the supply ramp, because the buffer's output pfet
        conducted before its bias line came up. Then the ring's follower output stepped up as the
-       oscillator's bias came up, and Cc put 0.4 V of that onto hold.
+       oscillator's bias came up, and Cc put most of that onto hold.
      - minor
      - A start-up branch in the buffer holds the output pfet off until the bias line carries current.
        A timed clamp in the charge pump ties hold to vpreset for the first 0.3 to 0.45 ms.
      - ``oscillator`` at every corner (project row power_up_excursion, at most 300 mV above vpreset).
+   * - F6
+     - The multiplier's preset port drove nothing.
+     - minor
+     - The port is removed from the cell, the top cell and the benches. The coupled nodes settle through
+       their followers within the preset interval, as the cell notes.
+     - The netlists.
+   * - F7
+     - The whole .ci/run took 257 CPU minutes, so it could not finish in 120 minutes on two cores. One
+       side of a channel bench cost 406 to 425 s of CPU.
+     - major
+     - The pre-runs that set the plant's divider run with the logic held in reset, where they cost a
+       fifth of the time. The closed loops use device bypass and the default truncation tolerance that
+       XSPICE had lowered. The power bench runs on KLU.
+     - /usr/bin/time on .ci/run on a clean clone, recorded in the README.

@@ -30,7 +30,11 @@ module sequencer_cosim (
     // d_cosim sends an output only when it changes, and after an ngspice reset it keeps the
     // values of the previous run while the analog side starts from zero. The bench holds blank
     // high for the first microsecond of every run, so every output that is high afterwards
-    // changes again. Every output but preset is held low during reset.
-    assign controls = pins[10] ? 20'h00000 : pins[8] ? core_controls : 20'h04000;
+    // changes again. During reset the wrapper gives the sequencer's reset outputs itself, because
+    // a run that starts in reset gives the core no reset edge: S3 (strobe), preset, sel for phase
+    // 0, step for 5 mV and nominal tune.
+    localparam logic [19:0] RESET_CONTROLS = 20'h24121;
+
+    assign controls = pins[10] ? 20'h00000 : pins[8] ? core_controls : RESET_CONTROLS;
 
 endmodule

@@ -225,6 +225,17 @@ def test_proportional_step_from_one_point():
     assert measure.next_divider(0.01, 0.5, 0.02) == pytest.approx(0.25)
 
 
+def test_flat_noisy_pair_falls_back_to_proportional():
+    # two close points whose J1 differs by noise, slope 24 against J1 over the divider of 66
+    step = measure.next_divider(0.05, 0.7355, 0.04826, previous=(0.7039, 0.04749))
+    assert step == pytest.approx(0.7355 * 0.05 / 0.04826, rel=1e-6)
+
+
+def test_falling_pair_falls_back_to_proportional():
+    step = measure.next_divider(0.05, 0.8, 0.048, previous=(0.75, 0.049))
+    assert step == pytest.approx(0.8 * 0.05 / 0.048, rel=1e-6)
+
+
 # OSCILLATOR
 
 RAMP_END = 10e-6

@@ -112,20 +112,33 @@ signoff/pending, which CI prints.
 
 - The closed-loop benches run the sequencer RTL in ngspice's d_cosim through Verilator (built by
   make with ngspice's vlnggen), not through Icarus. Icarus's library cannot start a second analysis in
-  one ngspice process, and every channel bench needs a DC sweep, two pre-runs and the closed loop per
-  start side. The RTL is also compiled by Icarus as a check. See doc/failures/cosim-restart.rst.
+  one ngspice process, and every channel bench needs a DC sweep, three pre-runs and the closed loop per
+  start side. The RTL is also compiled by Icarus as a check. See doc/failures/cosim-restart.rst. d_cosim
+  keeps the outputs of the previous run across a reset, so the bench-only wrapper takes a blank input
+  that the benches hold high for the first microsecond of every run (doc/failures/cosim-preset-held.rst).
 - The plant's soft clamps are diode-connected kit transistors, not kit junction diodes, whose
   models failed to converge at nA levels on megohm nodes (doc/failures/plant-junction-diodes.rst).
-  The plant's slope at 250 mV from the optimum is 0.72 to 0.80 at DC, below the 0.9 that the architecture
-  assumed, so the dither at u is about 74 mV.
-- Each channel bench sets the plant's output divider from two pre-runs through preset, the first at
-  the bench's own guess and the second at the proportional correction, and runs the closed loop at
-  the secant of the two, because the divider's tap impedance loads on the multiplier's coupling
-  capacitors. The closed loop then prints u_start_mv and j1_start_mv from its own preset interval,
-  and gives no err_mv unless J1 is within 3% of its target. The window measurements live in
-  benches/measure.py, which the benches call and the tests cover.
-- The closed-loop and power benches use reltol 3e-3, abstol 10 pA and gear integration. Block
-  benches keep the defaults.
+  Its clamp and floor come through replicas of the same diodes, so its knees and its optimum (near
+  0.9 V) stay put over the corners, and its DC slope 250 mV from the optimum is about 0.71
+  (doc/failures/plant-knees.rst). With the divider's tap driving the multiplier's coupling
+  capacitors, J1 at full divider is about 0.63 to 0.68 of the dither at u.
+- Each channel bench sets the plant's output divider from three pre-runs with the logic held in
+  reset and preset asserted, at the bench's own guess, at the proportional correction and at the
+  secant, and runs the closed loop at the secant of the last two. The divider is not linear because
+  its tap resistance drives the multiplier's coupling capacitors. J1 is read over the last dither
+  period before 0.8475 ms, where preset falls in the closed loop. The closed loop then prints
+  u_start_mv and j1_start_mv from its own preset interval, and gives no err_mv unless J1 is within 3%
+  of its target. channel_lock also prints the divider of each side, which the project row
+  lock_divider holds at 0.9 or less. The window measurements live in benches/measure.py, which the
+  benches call and the tests cover.
+- The closed-loop and power benches use reltol 3e-3, abstol 10 pA and 1 TOhm shunts. The closed loops
+  add device bypass and put the truncation tolerance back to 7 (set xtrtol), which XSPICE lowers to 1
+  once a circuit holds a code model. Over 1.6 ms of a closed loop at tt, the dither frequency and
+  amplitude at u moved by under 0.5% with these settings, and a time step cap above 2 us moved the
+  mean of u by 16 mV, so the cap stays at 2 us. The power bench runs on KLU. Block benches keep the
+  default tolerances.
+- Every group of fingers written with m also sets the kit's mult parameter to the same count, so its
+  mismatch is that of m separate fingers (doc/failures/mismatch-of-m-groups.rst).
 - The power bench runs the Yosys netlist of the sequencer in sky130_fd_sc_hd cells at transistor
   level (build/rtl/sequencer_gates.spice, written by tools/gates_to_spice.py).
 - Noise is not simulated. ngspice devices are silent in transient, so no figure here includes noise.
