@@ -112,18 +112,17 @@ foreach side $side_words
 
 * PRE-RUNS IN RESET
 * The divider is not linear because its tap impedance drives Cac. The first run is at the deck's
-* own guess, the next at the proportional correction and the last at the secant, and the closed
-* loop runs at the secant of the last two. J1 is read over the last dither period before 0.8475 ms,
-* where preset falls in the closed loop (rst_n rises at 30 us and preset holds for 16 decisions).
-* In reset the logic is still, so a pre-run costs about a fifth of the same time in the loop.
-* The closed loop measures its own J1 over its preset interval and judges only within 3% of the
-* target.
+* own guess, the second at the proportional correction, and the closed loop at the secant of both.
+* J1 is read over the last dither period before 0.8475 ms, where preset falls in the closed loop
+* (rst_n rises at 30 us and preset holds for 16 decisions). In reset the logic is still, so a
+* pre-run costs a few percent of the closed loop. The closed loop measures its own J1 over its
+* preset interval and judges only within 3% of the target.
   let ustart = $uopt_s + $side*0.25
   alterparam vstart = $&ustart
   alterparam running = 0
   set divider_s = "$&dguess_v"
   set previous_s = ""
-  foreach pass 1 2 3
+  foreach pass 1 2
     alterparam divider = $divider_s
     reset
     tran 1u 0.85m 0 2u

@@ -1,5 +1,7 @@
-* The tone amplitude ramps from -2.5 mV to +2.5 mV and back at 1.25 mV/ms, 0.0625 mV a
-* decision. The mean of the two trip amplitudes cancels the filter and decision delay.
+* The tone amplitude ramps from -1.75 mV to +1.75 mV and back at 1.25 mV/ms, 0.0625 mV a
+* decision. The mean of the two trip amplitudes cancels the filter and decision delay. A sample
+* beyond about 1.6 mV gives no trip on one ramp and fails the run, so the span covers the bar.
+* A ramp twice as fast moved single samples by up to 0.16 mV, so the rate stays.
 .param fd=10k vcm=0.9 rsource=2meg
 .csparam vdd_v = {vdd}
 
@@ -32,7 +34,7 @@ Xdrefb refb_src 0 0 vdd vdd refb sky130_fd_sc_hd__buf_1
 
 * METRIC TONE
 * in phase with ref: the first harmonic of metric_p - metric_n is the ramp amplitude
-Vramp ramp 0 pwl(0 -2.5m 1m -2.5m 5m 2.5m 9m -2.5m)
+Vramp ramp 0 pwl(0 -1.75m 1m -1.75m 3.8m 1.75m 6.6m -1.75m)
 Bp tone_p 0 v = {vcm} + 0.5*v(ramp)*sin(2*pi*fd*time)
 Bn tone_n 0 v = {vcm} - 0.5*v(ramp)*sin(2*pi*fd*time)
 Rp tone_p metric_p {rsource}
@@ -44,12 +46,12 @@ Rn tone_n metric_n {rsource}
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-tran 1u 9m 0 2u
+tran 1u 6.6m 0 2u
 
 * DECISIONS
 * read at every falling edge of strobe, where the logic registers them
 wrdata decisions.txt dec ramp strobe
-shell python3 $ROOT/benches/measure.py trips decisions.txt $&vdd_v 1e-3 5e-3
+shell python3 $ROOT/benches/measure.py trips decisions.txt $&vdd_v 1e-3 3.8e-3
 if $shellstatus > 0
   echo "error: the decision measurement failed"
   quit 1

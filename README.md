@@ -112,7 +112,7 @@ signoff/pending, which CI prints.
 
 - The closed-loop benches run the sequencer RTL in ngspice's d_cosim through Verilator (built by
   make with ngspice's vlnggen), not through Icarus. Icarus's library cannot start a second analysis in
-  one ngspice process, and every channel bench needs a DC sweep, three pre-runs and the closed loop per
+  one ngspice process, and every channel bench needs a DC sweep, two pre-runs and the closed loop per
   start side. The RTL is also compiled by Icarus as a check. See doc/failures/cosim-restart.rst. d_cosim
   keeps the outputs of the previous run across a reset, so the bench-only wrapper takes a blank input
   that the benches hold high for the first microsecond of every run (doc/failures/cosim-preset-held.rst).
@@ -122,9 +122,11 @@ signoff/pending, which CI prints.
   0.9 V) stay put over the corners, and its DC slope 250 mV from the optimum is about 0.71
   (doc/failures/plant-knees.rst). With the divider's tap driving the multiplier's coupling
   capacitors, J1 at full divider is about 0.63 to 0.68 of the dither at u.
-- Each channel bench sets the plant's output divider from three pre-runs with the logic held in
-  reset and preset asserted, at the bench's own guess, at the proportional correction and at the
-  secant, and runs the closed loop at the secant of the last two. The divider is not linear because
+- Each channel bench sets the plant's output divider from two pre-runs with the logic held in
+  reset and preset asserted, at the bench's own guess and at the proportional correction, and runs
+  the closed loop at the secant of the two. A secant whose slope lies outside half to four times J1
+  over the divider is replaced by the proportional step, because J1 over one period carries a few
+  percent of noise. The divider is not linear because
   its tap resistance drives the multiplier's coupling capacitors. J1 is read over the last dither
   period before 0.8475 ms, where preset falls in the closed loop. The closed loop then prints
   u_start_mv and j1_start_mv from its own preset interval, and gives no err_mv unless J1 is within 3%
