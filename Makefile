@@ -54,19 +54,19 @@ layout_plot: build/gds/comparator.gds
 	$(PYTHON) tools/plot_layout.py $< doc/comparator_layout.png
 
 # MAIN JOB
-sim: rtl
+sim: rtl gds
 	signoff sim signoff/drawtune.toml channel_lock --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/drawtune.sim.channel_lock/spec/channel_lock/tt doc/lock_tt.png
 
 # CROSSED CORNERS
 # short block benches at the crossed corners, outside CI
-crossings: rtl
+crossings: rtl gds
 	$(PYTHON) tools/crossings.py
 
 # PATH OFFSET BY BLOCK
 # Outside CI: the path offset bench with mismatch in one block at a time, 10 samples each.
 BREAKDOWN_SAMPLES ?= 10
-offset-breakdown: rtl
+offset-breakdown: rtl gds
 	mkdir -p build/offset_breakdown
 	for block in multiplier lowpass comparator; do \
 	  signoff sim tools/offset_breakdown.toml path_offset_$$block --corner tt --samples $(BREAKDOWN_SAMPLES) \

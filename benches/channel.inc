@@ -8,6 +8,7 @@
 .csparam jtarget_v = {jtarget}
 .csparam dguess_v = {dguess}
 .csparam sides_v = {sides}
+.csparam prerun_only_v = {prerun_only}
 .csparam vdd_v = {vdd}
 
 * SOLVER
@@ -145,10 +146,21 @@ foreach side $side_words
       echo "error: no divider ratio from the pre-run"
       quit 1
     end
+    if $pass = 1
+      let j1_first_mv = 1000*$j1_s
+    end
     set previous_s = "$divider_s $j1_s"
     set divider_s = "$next_s"
   end
   let ratio = $divider_s
+
+* A pre-run-only deck ends each side here, with J1 at its first divider and the divider found.
+  if prerun_only_v = 1
+    echo "j1_first_mv = $&j1_first_mv"
+    echo "divider = $divider_s"
+    continue
+  end
+
   if ratio > 1
     echo "note: side $side needs a divider above 1, no err_mv"
     set unset_sides = 1

@@ -24,8 +24,8 @@ CROSSINGS = [
 # bench, whether its sampled rows are left out, rows that it must give
 BENCHES = [
     ("oscillator", False, ["frequency", "frequency_margin", "oscillator_startup", "dither_amplitude",
-                       "reference_phase"]),
-    ("j1_reach", False, ["j1_reach"]),
+                       "reference_phase", "dither_second_harmonic", "power_up_excursion"]),
+    ("j1_reach", False, ["j1_reach", "j1_reach_divider"]),
     ("dither_purity", False, ["dither_purity"]),
     ("lowpass_tune", False, ["lowpass_tune_purity"]),
     ("multiplier_offset", True, ["multiplier_offset_nominal"]),
@@ -254,19 +254,19 @@ def write_doc(runs, path):
         lines += [f"   * - {corner}", f"     - {description}"]
     lines += [
         "",
-        "Every figure is from the schematic. The mismatch benches (multiplier_offset,",
+        "Every figure is from the schematic, except that the comparator is simulated from its",
+        "extracted layout, as in the channel configuration. The mismatch benches (multiplier_offset,",
         "comparator_offset and path_offset) ran once without mismatch, with their 20-sample rows",
         "left out, so they show that the gradient path works at each crossing and give its",
         "systematic offset only. The power row is held by the specification at tt alone, and is",
-        "judged here against the same bar for comparison. The rows j1_reach, frequency_margin and",
-        "those ending in _nominal are printed only. J1 at full divider must reach",
-        "50 mV / 0.9 = 55.6 mV from both start points, so that the lock benches can scale the plant",
-        "to J1 = 50 mV with the divider at most 0.9.",
+        "judged here against the same bar for comparison. The rows j1_reach, j1_reach_divider,",
+        "frequency_margin and those ending in _nominal are printed only. j1_reach_divider is the",
+        "divider that the channel's own pre-runs find for J1 = 50 mV from each start point, which",
+        "the project row lock_divider holds at 0.9 or less at the locked corners.",
         "",
         "The closed-loop channel benches (channel_lock, channel_small, channel_small_mm and",
         "channel_stretch) were not run at the crossings, so their rows are listed as not run.",
-        "Each of them runs two pre-runs and a 5 ms closed loop for every start side, and one",
-        "closed loop alone took 158 s of CPU at tt.",
+        "Each of them runs a 5 ms closed loop for every start side, two to three CPU minutes each.",
         "",
     ]
 
