@@ -166,21 +166,48 @@ foreach side $side_words
     set unset_sides = 1
     continue
   end
-  echo "divider = $divider_s"
 
 * CLOSED LOOP
-  alterparam divider = $divider_s
-  alterparam running = 1
-  reset
-  tran 1u 5.01m 0 2u
-  let ref = v(xdut.ref)
-  let metric = v(metric_p) - v(metric_n)
-  wrdata closed_side$side$tail preset ref metric u
-  shell python3 $ROOT/benches/measure.py closed closed_side$side$tail $jtarget_s $vdd_s $uopt_s 5.01e-3
-  if $shellstatus > 0
-    echo "error: the closed-loop measurement failed"
-    quit 1
+* The closed loop judges its error only where its own J1 is within 3% of the target. The pre-runs
+* can land a few percent off, so a closed loop that misses runs once more at the proportional
+* divider from its own J1.
+  foreach attempt 1 2
+    alterparam divider = $divider_s
+    alterparam running = 1
+    reset
+    tran 1u 5.01m 0 2u
+    let ref = v(xdut.ref)
+    let metric = v(metric_p) - v(metric_n)
+    wrdata closed_side$side$tail preset ref metric u
+    shell python3 $ROOT/benches/measure.py closed closed_side$side$tail $jtarget_s $vdd_s $uopt_s 5.01e-3 $divider_s retry_side$side$tail
+    if $shellstatus > 0
+      echo "error: the closed-loop measurement failed"
+      quit 1
+    end
+    fopen handle retry_side$side$tail
+    if $handle < 0
+      echo "error: no retry divider from the closed loop"
+      quit 1
+    end
+    fread retry_s $handle length
+    fclose $handle
+    if $length < 1
+      echo "error: no retry divider from the closed loop"
+      quit 1
+    end
+    let retry = $retry_s
+    if retry = 0 or $attempt = 2
+      break
+    end
+    if retry > 1
+      echo "note: side $side needs a divider above 1 in the closed loop, no err_mv"
+      set unset_sides = 1
+      break
+    end
+    echo "note: side $side runs its closed loop again at divider $retry_s"
+    set divider_s = "$retry_s"
   end
+  echo "divider = $divider_s"
 end
 
 * A corner where one start side cannot be set up gives no figure, so its row cannot pass on the

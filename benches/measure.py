@@ -190,6 +190,13 @@ def closed(path, target, vdd, optimum, end):
     return result
 
 
+def retry_divider(target, divider, result):
+    """0 where the run judged its error, else the proportional divider for a second closed loop."""
+    if "err_mv" in result:
+        return 0.0
+    return divider * target / (result["j1_start_mv"] / 1e3)
+
+
 # OSCILLATOR
 
 def whole_periods(time, values, start, stop, periods):
@@ -389,6 +396,8 @@ def main(argv=None):
     second.add_argument("vdd", type=float)
     second.add_argument("optimum", type=float)
     second.add_argument("end", type=float)
+    second.add_argument("divider", type=float, nargs="?", help="divider of this run")
+    second.add_argument("retry_file", nargs="?", help="written with the divider for a second run, or 0")
     third = commands.add_parser("oscillator")
     third.add_argument("trace")
     third.add_argument("vdd", type=float)
@@ -439,6 +448,11 @@ def main(argv=None):
         return 0
 
     result = closed(args.trace, args.target, args.vdd, args.optimum, args.end)
+    if args.retry_file is not None:
+        if args.divider is None or args.divider <= 0:
+            parser.error("a retry file needs the divider of the run")
+        with open(args.retry_file, "w") as handle:
+            handle.write(f"{retry_divider(args.target, args.divider, result):.6g}\n")
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     if "err_mv" not in result:

@@ -3,7 +3,7 @@
 * beyond about 1.6 mV gives no trip on one ramp and fails the run, so the span covers the bar.
 * A ramp twice as fast moved single samples by up to 0.16 mV, so the rate stays.
 * Device bypass cut a sample's CPU time by 28% on the schematic comparator and moved its offset by
-* two ramp steps (-0.094 to -0.031 mV), 0.031 mV a step of a single trip.
+* two steps of its resolution (-0.094 to -0.031 mV, 0.031 mV a step).
 .option bypass=1
 .param fd=10k vcm=0.9 rsource=2meg
 .csparam vdd_v = {vdd}

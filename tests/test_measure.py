@@ -543,3 +543,25 @@ def test_whole_periods_ignore_ripple_at_the_mean():
     hold += 0.003 * numpy.sin(2 * math.pi * time / 0.2e-6)
     first, last, _ = measure.whole_periods(time, hold, 0.5e-3, 0.95e-3, 2)
     assert last - first == pytest.approx(2 * PERIOD, rel=0.01)
+
+
+def test_no_retry_when_j1_is_on_target(tmp_path):
+    path = tmp_path / "closed.txt"
+    write_trace(path, *channel_trace(end=5.2e-3, j1=0.0505))
+    result = measure.closed(str(path), 0.05, VDD, 0.9, 5.01e-3)
+    assert measure.retry_divider(0.05, 0.8, result) == 0.0
+
+
+@pytest.mark.parametrize("j1", [0.047, 0.054])
+def test_retry_divider_is_proportional_on_either_side(tmp_path, j1):
+    path = tmp_path / "closed.txt"
+    write_trace(path, *channel_trace(end=5.2e-3, j1=j1))
+    result = measure.closed(str(path), 0.05, VDD, 0.9, 5.01e-3)
+    assert measure.retry_divider(0.05, 0.8, result) == pytest.approx(0.8 * 0.05 / j1, rel=0.003)
+
+
+def test_retry_file_without_divider_fails(tmp_path):
+    path = tmp_path / "closed.txt"
+    write_trace(path, *channel_trace(end=5.2e-3))
+    with pytest.raises(SystemExit):
+        measure.main(["closed", str(path), "0.05", str(VDD), "0.9", "5.01e-3", "0", str(tmp_path / "retry.txt")])

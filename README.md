@@ -86,6 +86,7 @@ share.
 | `make all` | Builds the gm/ID tables, the sequencer models and the comparator's GDS (build/gds/comparator.gds) |
 | `make layout_plot` | Draws doc/comparator_layout.png from the comparator's GDS |
 | `make sim` | Builds the sequencer models, runs the closed-loop lock at tt (bench channel_lock) and plots u against time into doc/lock_tt.png |
+| `make offset-breakdown` | Runs the path offset bench with mismatch in the multiplier, the lowpass or the comparator alone, 10 samples each at tt (tools/offset_breakdown.toml, outside CI); doc/path_offset_breakdown.rst records the figures |
 | `make crossings` | Runs each block's shortest bench once at six crossed corners of process, supply, temperature and poly and MIM spread (tools/crossings.toml, outside CI) and writes doc/crossings.rst. It fails when a run crashes or leaves a figure out |
 | `make test` | Builds everything, runs the pytest tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR |
 
