@@ -196,11 +196,11 @@ foreach side $side_words
       quit 1
     end
     let retry = $retry_s
-    if retry = 0 or $attempt = 2
+    if retry = 0
       break
     end
-    if retry > 1
-      echo "note: side $side needs a divider above 1 in the closed loop, no err_mv"
+    if $attempt = 2 or retry > 1
+      echo "note: side $side is not within 3% of its J1 after its closed loops, no err_mv"
       set unset_sides = 1
       break
     end
@@ -210,8 +210,8 @@ foreach side $side_words
   echo "divider = $divider_s"
 end
 
-* A corner where one start side cannot be set up gives no figure, so its row cannot pass on the
-* other side alone.
+* A corner where one start side cannot be set up, or whose closed loop misses its J1, gives no
+* figure, so its row cannot pass on the other side alone.
 if $unset_sides = 1
   echo "error: a start side could not be set up to its J1"
   quit 1
