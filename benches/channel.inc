@@ -147,7 +147,7 @@ foreach side $side_words
       quit 1
     end
     if $pass = 1
-      let j1_first_mv = 1000*$j1_s
+      set j1_first_s = "$j1_s"
     end
     set previous_s = "$divider_s $j1_s"
     set divider_s = "$next_s"
@@ -156,6 +156,7 @@ foreach side $side_words
 
 * A pre-run-only deck ends each side here, with J1 at its first divider and the divider found.
   if prerun_only_v = 1
+    let j1_first_mv = 1000*$j1_first_s
     echo "j1_first_mv = $&j1_first_mv"
     echo "divider = $divider_s"
     continue

@@ -23,61 +23,122 @@ unity-gain buffer drives u. Every analog block runs in weak inversion from one 1
                                                   u -> plant (bench) -> metric
 ```
 
+## Dither amplitude
+
+The ring has no amplitude loop. Each of its three stages is a pfet pair on 48 MOhm poly loads, so it
+swings its tail current times its load. About half of each tail is the VGS of an lvt diode across
+70 MOhm of the same poly, which makes the swing follow the poly and the thresholds less than a
+fixed tail would, and the ring's bias units are 2 x 8 um so that the three tails match. A pfet
+follower copies the third stage's output onto Cc, which takes 0.94 of the 4.9 pF on the hold node.
+The specification asks for an oscillator with amplitude control. This bias sets the amplitude open
+loop and does not regulate it. The figures below (dither_amplitude, its mismatch row and the two
+harmonic rows) give the dither at u as it comes out, and doc/crossings.rst gives it at the crossed
+corners (make crossings on a clone of c52a194, the j1_reach runs made again after the fix of its
+pre-run-only figure). At ff, 70 C with res and cap low the dither falls to 86 to 87 mV, under the
+project's 88 mV, which is listed in signoff/pending.
+
 ## Results
 
-Every figure below comes from the schematic (no block was drawn yet) in the `signoff run` that
-`.ci/run` made on an earlier revision, on a clean clone. The comparator has since been drawn, and
-every bench of the channel configuration now simulates its extraction. It has a configuration of
-its own (signoff/comparator.toml) whose row holds its decisions at plus and minus 1 mV after
-auto-zero at every corner, and the note Comparator residual offset gives its figures. The tables
-have not been run again since. Rows held at every corner give the worst of tt
-(1.8 V, 27 C), ss_cold (1.62 V, 0 C, low R and C) and ff_hot (1.98 V, 70 C, high R and C). Rows
-not met, and parts not built yet, are listed with their reasons in signoff/pending.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of revision
+c52a194 (SIGNOFF OPEN, every failing item listed in signoff/pending). Every bench simulates the
+comparator from its extracted layout (capacitance only) and every other block from its schematic;
+signoff's table calls every figure "schematic" because the configuration is of kind models. Rows
+held at every corner give the worst of tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low R and C) and
+ff_hot (1.98 V, 70 C, high R and C). The comparator's own configuration (signoff/comparator.toml)
+passed DRC in both decks, LVS, its decision row at every corner and its planted layout fault
+(SIGNOFF PASS).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical (lock at tt, both sides) | at most 25 mV | 14.3 mV (8.7 mV other side) | tt | met |
-| lock (every corner, both sides) | at most 25 mV | 14.3 mV at tt, 5.4 mV at ff_hot, 13.7 mV on the upper side at ss_cold | all | not met: the lower side at ss_cold cannot be set to J1 = 50 mV (48.5 mV at full scale), so ss_cold gives no figure |
-| small_metric (10 mV, both sides) | at most 60 mV | 15.0 mV | ss_cold | met |
-| small_metric_mismatch (20 samples, lower side) | at most 60 mV | 18.0 mV | tt, sample 5 | met |
-| small_metric_3mv (stretch) | at most 60 mV | 3.7 mV | tt | met |
-| path_offset (20 samples, mean and 3 sigma) | within 1.5 mV | -1.29 mV | tt | met, comparator not yet extracted |
-| comparator_offset_raw (reported) | none | 2.61 mV sigma | tt | reported |
-| comparator_offset_residual (reported) | none | 1.20 mV sigma | tt | reported |
-| dither_purity | at least 40 dB | 55.7 dB | ss_cold | met |
-| frequency | 6.5 to 13.5 kHz | 7.10 to 12.33 kHz | ff_hot, ss_cold | met |
-| oscillator_startup | at most 1 ms | 0.151 ms | ff_hot | met |
-| buffer_stability | at least 60 deg | 70.2 deg | ss_cold | met |
-| power (u near 0.9 V) | at most 4 uW | 1.46 uW | tt | met |
-| model_agreement, sequencer_bench, sequencer_reset, sequencer slack and route | see the limits | none | | not built |
-| reference_phase (project row, six settings, preset asserted and released) | at most 20 deg | 13.5 deg | ss_cold | met |
-| dither_amplitude (project row, at u with preset asserted) | at least 57 mV | 73.9 mV | ss_cold | met |
-| lowpass_tune_purity (project row, every tune code) | at least 40 dB | 48.4 dB | ff_hot | met |
-| multiplier_offset (project row, 20 samples, reported) | none | -0.81 mV (mean and 3 sigma) | tt | reported |
+| function_typical | at most 25 mV | 12.95 mV | tt | met on the schematic |
+| lock | at most 25 mV | 15.895 mV | ss_cold | met on the schematic |
+| small_metric | at most 60 mV | 19.586 mV | tt | met on the schematic |
+| small_metric_mismatch | at most 60 mV | 22.916 mV | tt sample 12 | met on the schematic |
+| small_metric_3mv (stretch) | at most 60 mV | 207.48 mV | tt | missed on the schematic (stretch) |
+| model_agreement | at most 25 % | none |  | not measured |
+| path_offset (comparator extracted) | at least -1.5, at most 1.5 mV | -0.53565 mV | tt, 3sigma of 20 samples | met on the schematic |
+| comparator_offset_raw (reported) | no limit  | 2.9478 mV | tt, sigma of 20 samples | measured on the schematic (stretch) |
+| comparator_offset_residual (reported) | no limit  | 1.0963 mV | tt, sigma of 20 samples | measured on the schematic (stretch) |
+| dither_purity | at least 40 dB | 54.144 dB | ss_cold | met on the schematic |
+| frequency | at least 6.5, at most 13.5 kHz | 7.1548 kHz | ff_hot | met on the schematic |
+| oscillator_startup | at most 1 ms | 0.44997 ms | ff_hot | met on the schematic |
+| buffer_stability | at least 60 deg | 69.294 deg | ss_cold | met on the schematic |
+| power | at most 4 uW | 1.9273 uW | tt | met on the schematic |
+| sequencer_bench | at most 0  | none |  | not measured |
+| sequencer_reset | at most 0  | none |  | not measured |
+| sequencer_setup_slack | at least 0 ns | none |  | not measured |
+| sequencer_hold_slack | at least 0 ns | none |  | not measured |
+| sequencer_route | at most 0  | none |  | not measured |
+| reference_phase (project) | at most 20 deg | 13.469 deg | ff_hot | met on the schematic |
+| dither_amplitude (project) | at least 88 mV | 101.62 mV | ss_cold | met on the schematic |
+| lock_divider (project) | at most 0.9  | 0.86078 | ff_hot | met on the schematic |
+| dither_second_harmonic (project) | at most 5 % | 1.6626 % | ss_cold | met on the schematic |
+| dither_third_harmonic (project) | no limit  | 7.1091 % | tt | measured on the schematic (stretch) |
+| oscillator_startup_mismatch (project) | at most 1 ms | 0.47145 ms | tt sample 12 | met on the schematic |
+| frequency_mismatch (project) | at least 6.5, at most 13.5 kHz | 9.201 kHz | tt sample 7 | met on the schematic |
+| dither_amplitude_mismatch (project) | at least 88 mV | 91.642 mV | tt sample 13 | met on the schematic |
+| reference_phase_mismatch (project) | at most 20 deg | 15.55 deg | tt sample 9 | met on the schematic |
+| power_up_excursion (project) | at most 300 mV | 146.75 mV | ss_cold | met on the schematic |
+| lowpass_tune_purity (project) | at least 40 dB | 45.694 dB | ff_hot | met on the schematic |
+| multiplier_offset (project) | no limit  | -0.4034 mV | tt, 3sigma of 20 samples | measured on the schematic (stretch) |
+| buffer_stability_supply_temp (project) | at least 60 deg | 69.294 deg | ss_cold temp=0 vdd=1.62 | met on the schematic |
 
-Each channel bench also prints u_opt_mv, u_start_mv and j1_start_mv for every start side. The
-planted fault (the buffer's Miller capacitor drawn 3 um wide instead of 30 um) is caught by
-buffer_stability.
+- small_metric_3mv is a stretch row and gates nothing. Its upper start side settled at 1.108 V,
+  207 mV above the optimum, after first moving down to 1.06 V. The lower side locked within
+  4.5 mV. It met at 7.7 mV on an earlier revision (9fd311f) and the cause was not found.
+- In two sides (channel_lock at ff_hot, lower; channel_small at tt, lower) the first closed loop's
+  own J1 was 3.1% and 3.6% off its target, and the second closed loop at the corrected divider was
+  judged (err_mv 0.18 and 19.6 mV).
+- Each channel bench also prints u_opt_mv, u_start_mv, j1_start_mv and the divider of every side.
+- The planted fault in the channel configuration (the buffer's Miller capacitor drawn 3 um wide
+  instead of 30 um) is caught by buffer_stability. The layout fault (two fingers of the preamp pair
+  wired to the wrong drain) is caught by LVS in the comparator's configuration.
 
-The closed loop at tt, as `make sim` plots it from the channel_lock run (schematic):
+The closed loop at tt, as `make sim` plots it from the channel_lock run (an earlier, first-cut
+revision):
 
 ![u against time at tt](doc/lock_tt.png)
 
 ## Run time
 
-One 5 ms closed-loop run at tt (the closed loop of channel_lock from the lower start side, one
-ngspice process on one core, schematic, measured with /usr/bin/time before the comparator's
-preamp loads became 325 Ohm/sq poly, while four other runs shared the machine) took 158 s of CPU time, with 21,051 time points and 116,533
-Newton iterations. That is well over the 60 s that the architecture budgets, and over 90 s. The
-points cluster at the clock and sequencer edges (about 40 for each of the 10 edges of a decision).
-Looser solver tolerances (reltol 3e-3, abstol 10 pA) saved a third, fewer xhigh poly instances
-saved about a third of the rest, a larger time step cap saved nothing and gear integration cost
-40% more.
+A whole `.ci/run` on a clean clone of revision 6d05efc took 237 minutes of CPU time (14,208 s user,
+/usr/bin/time) and 34 minutes of wall time on 8 cores, with no other work on the machine for most
+of the run. That is over the 180 CPU minutes that two cores need to finish well inside CI's 120
+minutes, so a two-core machine would take about two hours. The final revision c52a194 took 240
+minutes of CPU and 41 minutes of wall time, while the crossed-corner runs (`make crossings`,
+two at a time) shared the machine, which inflates its CPU time.
 
-A whole `.ci/run` on a clean clone took 20 minutes of wall time on 8 cores and 137 minutes of CPU time, so it
-is estimated at about 70 minutes on 2 cores, inside CI's 120 minutes but far from the 30-minute aim. The
-20 mismatch samples of channel_small_mm, at two pre-runs and one closed loop each, are the largest
-share.
+Where the CPU goes, from the run times of revision 6d05efc (wall time of each run, eight at once):
+
+| Bench | Runs | Minutes | One run |
+|---|---|---|---|
+| channel_small_mm | 20 | 92 | 275 s |
+| path_offset | 20 | 51 | 153 s |
+| channel_lock | 3 | 35 | 697 s (two sides) |
+| channel_small | 3 | 29 | 577 s (two sides) |
+| comparator_offset | 20 | 14 | 42 s |
+| oscillator_mm | 20 | 12 | 37 s |
+| channel_stretch | 1 | 11 | 627 s (two sides) |
+| power | 1 | 4 | 238 s |
+| everything else | 68 | 7 | |
+
+One 5 ms closed loop at tt with the extracted comparator (channel_lock, lower start side, revision
+6d05efc) took 279 s while seven other runs shared the machine. With the schematic comparator the
+same loop took 150 to 160 s (channel_small and channel_stretch at tt, revision 1c3a264, three runs
+at once). The review of the first cut measured 406 to 425 s for a whole side. The changes that cut it:
+
+- The pre-runs that set the plant's divider hold the logic in reset, so the analog blocks see no
+  clock edges. A 0.85 ms pre-run takes about 10 s instead of about 50 s.
+- The closed loops use device bypass, which cut the model evaluation time by about a third with
+  the same time points, and set xtrtol back to 7, which cut the time points by a third.
+- The power bench runs on KLU.
+- path_offset uses device bypass and a ramp span of 1.75 mV instead of 2.5 mV at the same rate.
+
+The extracted comparator has 110 devices where its schematic has 59, since every finger and dummy
+is its own device, and about 270 parasitic capacitors. It roughly doubled the cost of every closed
+loop and of path_offset. Drawing the reference mirrors as fewer, wider fingers is the next step;
+it was not done here.
+
 
 ## Using it
 
@@ -122,7 +183,8 @@ signoff/pending, which CI prints.
   Its clamp and floor come through replicas of the same diodes, so its knees and its optimum (near
   0.9 V) stay put over the corners, and its DC slope 250 mV from the optimum is about 0.71
   (doc/failures/plant-knees.rst). With the divider's tap driving the multiplier's coupling
-  capacitors, J1 at full divider is about 0.63 to 0.68 of the dither at u.
+  capacitors, the channel_lock pre-runs of the .ci/run of c52a194 found J1 of 66 to 74 mV at full
+  divider, about two thirds of the dither at u.
 - Each channel bench sets the plant's output divider from two pre-runs with the logic held in
   reset and preset asserted, at the bench's own guess and at the proportional correction, and runs
   the closed loop at the secant of the two. A secant whose slope lies outside half to four times J1
