@@ -193,7 +193,8 @@ signoff/pending, which CI prints.
   its tap resistance drives the multiplier's coupling capacitors. J1 is read over the last dither
   period before 0.8475 ms, where preset falls in the closed loop. The closed loop then prints
   u_start_mv and j1_start_mv from its own preset interval, and gives no err_mv unless J1 is within 3%
-  of its target. channel_lock also prints the divider of each side, which the project row
+  of its target. A closed loop that misses runs once more at the proportional divider from its own
+  J1, and a side that still misses fails the run, so a row never passes on one side alone. channel_lock also prints the divider of each side, which the project row
   lock_divider holds at 0.9 or less. The window measurements live in benches/measure.py, which the
   benches call and the tests cover.
 - The closed-loop and power benches use reltol 3e-3, abstol 10 pA and 1 TOhm shunts. The closed loops
