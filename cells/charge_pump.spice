@@ -41,39 +41,18 @@ XMsel3_p ibias step3_bar gate3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12
 XMoff3 gate3 step3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * UP LEGS
-* 1, 2, 4 and 8 unit fingers of the reference, 1 nA each
-XMup0_0 up_source gate0 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup1_0 up_source gate1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup1_1 up_source gate1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup2_0 up_source gate2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup2_1 up_source gate2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup2_2 up_source gate2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup2_3 up_source gate2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup3_0 up_source gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup3_1 up_source gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup3_2 up_source gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup3_3 up_source gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup3_4 up_source gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup3_5 up_source gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup3_6 up_source gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMup3_7 up_source gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
+* 1, 2, 4 and 8 unit fingers of the reference, 1 nA each. Each leg is one m group whose kit
+* mult draws the mismatch of its fingers together.
+XMup0 up_source gate0 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XMup1 up_source gate1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=2 mult=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XMup2 up_source gate2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=4 mult=4 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XMup3 up_source gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=8 mult=8 ad=0.70 as=0.70 pd=5.38 ps=5.38
 
 * DOWN REFERENCE LEGS
-XMfeed0_0 down_reference gate0 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed1_0 down_reference gate1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed1_1 down_reference gate1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed2_0 down_reference gate2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed2_1 down_reference gate2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed2_2 down_reference gate2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed2_3 down_reference gate2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed3_0 down_reference gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed3_1 down_reference gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed3_2 down_reference gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed3_3 down_reference gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed3_4 down_reference gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed3_5 down_reference gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed3_6 down_reference gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
-XMfeed3_7 down_reference gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XMfeed0 down_reference gate0 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XMfeed1 down_reference gate1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=2 mult=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XMfeed2 down_reference gate2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=4 mult=4 ad=0.70 as=0.70 pd=5.38 ps=5.38
+XMfeed3 down_reference gate3 vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=8 mult=8 ad=0.70 as=0.70 pd=5.38 ps=5.38
 
 * DOWN MIRROR
 * gm/ID near 25 at 2 nA, L = 8 um for output resistance

@@ -1,15 +1,17 @@
 .subckt comparator vdd vss ibias in_p in_n az az_clamp strobe dec
 
 * REFERENCE
-* gm/ID near 21 at 1 nA a finger
-XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=10 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMcopy bias_n ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=10 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* gm/ID near 21 at 10 nA in 24 um, the current density of the 1 nA unit of 2.4 um in the other blocks.
+* Three 8 um fingers each, drawn so: every drawn finger is a device of its own in the extracted
+* netlist that the closed loops simulate.
+XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcopy bias_n ibias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbias_n bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CLAMP LEVEL
 * Own 10 nA diode, so closing the clamp does not disturb the tail bias.
 * It sets the second stage input common mode near 0.54 V.
-XMcopy_clamp clamp_level ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 m=10 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMcopy_clamp clamp_level ibias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMclamp_diode clamp_level clamp_level vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CONTROL COMPLEMENTS
@@ -115,7 +117,7 @@ XMwrite_b_n held set_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as
 * Starved keeper on 100 fF nodes. A full-strength cross-coupled pair was flipped by ngspice
 * inside one large step with both set inputs low. With the keeper held to a few nA the
 * hold nodes can move at most about 0.1 V in a 2 us step, so the flipped state is out of reach.
-* 1 nA, one finger of the reference
+* 1 nA, a tenth of the reference's width
 XMkeep_source keep_high ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
 * about 4 nA
 XMkeep_sink keep_low bias_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42

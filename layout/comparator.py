@@ -281,9 +281,11 @@ def build(path):
     strip(top, "p", 0.42, 0.15, ["az", "az_bar"], ["in_p", "gate_p", "in_n"], contact=1.5)
     strip(top, "p", 0.42, 0.15, ["vss"], ["gate_n", "in_n"], contact=1.5)
     strip(top, "p", 2.4, 2, ["ibias"], ["keep_high", "vdd"])
-    strip(top, "p", 2.4, 2, ["ibias"] * 10, ["vdd", "ibias"] * 5 + ["vdd"])
-    strip(top, "p", 2.4, 2, ["ibias"] * 10, ["vdd", "bias_n"] * 5 + ["vdd"])
-    strip(top, "p", 2.4, 2, ["ibias"] * 10, ["vdd", "clamp_level"] * 5 + ["vdd"])
+    # reference mirrors, three 8 um fingers each: every finger is a device of its own in the
+    # extracted netlist, and the closed loops run through this cell
+    strip(top, "p", 8, 2, ["ibias"] * 3, ["vdd", "ibias", "vdd", "ibias"])
+    strip(top, "p", 8, 2, ["ibias"] * 3, ["vdd", "bias_n", "vdd", "bias_n"])
+    strip(top, "p", 8, 2, ["ibias"] * 3, ["vdd", "clamp_level", "vdd", "clamp_level"])
     pfet_end = top.x - STRIP_GAP
     yb, yt = tap_strip(top, "n", 6.0, pfet_end)
     top.rect(NWELL, 5.7, yb - 0.3, pfet_end + 0.3, -ROW_GAP + 0.3)
