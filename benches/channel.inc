@@ -19,7 +19,10 @@
 * Device bypass skips a transistor's model evaluation while its terminal voltages move less than
 * the convergence tolerance. Model evaluation was three quarters of the run time, and bypass
 * cut the run time by about 30% with the same time points.
-.option reltol=3e-3 abstol=1e-11 rshunt=1e12 bypass=1
+* KLU solves the sparse matrix instead of ngspice's own solver. On a 1.2 ms closed loop at tt it
+* cut the CPU time by 19% with the same time points and iterations; u moved by 1.7 mV on average
+* over its last 0.3 ms, the spread of one decision taken at another time step.
+.option reltol=3e-3 abstol=1e-11 rshunt=1e12 bypass=1 klu
 
 * SUPPLY, REFERENCE AND CLOCK
 * the supply ramp ends at 10 us, which is time zero of every figure
@@ -111,19 +114,23 @@ set tail = ".txt"
 
 foreach side $side_words
 
-* PRE-RUNS IN RESET
-* The divider is not linear because its tap impedance drives Cac. The first run is at the deck's
-* own guess, the second at the proportional correction, and the closed loop at the secant of both.
+* PRE-RUN IN RESET
 * J1 is read over the last dither period before 0.8475 ms, where preset falls in the closed loop
 * (rst_n rises at 30 us and preset holds for 16 decisions). In reset the logic is still, so a
-* pre-run costs a few percent of the closed loop. The closed loop measures its own J1 over its
-* preset interval and judges only within 3% of the target.
+* pre-run costs about a tenth of the closed loop. It gives the first divider for the closed loop,
+* proportional from the deck's own guess. A pre-run-only deck takes a second pre-run at the secant,
+* since the divider is not linear: its tap impedance drives Cac.
   let ustart = $uopt_s + $side*0.25
   alterparam vstart = $&ustart
   alterparam running = 0
   set divider_s = "$&dguess_v"
   set previous_s = ""
-  foreach pass 1 2
+  if prerun_only_v = 1
+    set passes = ( 1 2 )
+  else
+    set passes = ( 1 )
+  end
+  foreach pass $passes
     alterparam divider = $divider_s
     reset
     tran 1u 0.85m 0 2u
@@ -152,7 +159,6 @@ foreach side $side_words
     set previous_s = "$divider_s $j1_s"
     set divider_s = "$next_s"
   end
-  let ratio = $divider_s
 
 * A pre-run-only deck ends each side here, with J1 at its first divider and the divider found.
   if prerun_only_v = 1
@@ -162,51 +168,67 @@ foreach side $side_words
     continue
   end
 
-  if ratio > 1
-    echo "note: side $side needs a divider above 1, no err_mv"
-    set unset_sides = 1
-    continue
-  end
-
 * CLOSED LOOP
-* The closed loop judges its error only where its own J1 is within 3% of the target. The pre-runs
-* can land a few percent off, so a closed loop that misses runs once more at the proportional
-* divider from its own J1.
-  foreach attempt 1 2
+* The closed loop's own J1 differs from the pre-run's by up to about 4%, since its logic runs
+* through the preset interval. So each start halts just after preset falls and measures its own
+* J1. On target (within 3%) it resumes to 5.01 ms; otherwise it starts again at the divider from
+* its own J1 (proportional, then the secant of the last two starts), at most four times. A miss
+* costs 0.87 ms of the closed loop.
+  set previous_s = ""
+  set started = 0
+  foreach attempt 1 2 3 4
+    let ratio = $divider_s
+    if ratio > 1
+      echo "note: side $side needs a divider above 1, no err_mv"
+      break
+    end
     alterparam divider = $divider_s
     alterparam running = 1
     reset
+    stop when time > 0.87m
     tran 1u 5.01m 0 2u
+    delete all
     let ref = v(xdut.ref)
     let metric = v(metric_p) - v(metric_n)
-    wrdata closed_side$side$tail preset ref metric u
-    shell python3 $ROOT/benches/measure.py closed closed_side$side$tail $jtarget_s $vdd_s $uopt_s 5.01e-3 $divider_s retry_side$side$tail
+    wrdata start_side$side$tail preset ref metric u
+    shell python3 $ROOT/benches/measure.py start start_side$side$tail $jtarget_s $vdd_s $divider_s verdict_side$side$tail $previous_s
     if $shellstatus > 0
-      echo "error: the closed-loop measurement failed"
+      echo "error: the start measurement failed"
       quit 1
     end
-    fopen handle retry_side$side$tail
+    fopen handle verdict_side$side$tail
     if $handle < 0
-      echo "error: no retry divider from the closed loop"
+      echo "error: no verdict from the start"
       quit 1
     end
-    fread retry_s $handle length
+    fread hit_s $handle length
+    fread next_s $handle length
+    fread j1_s $handle length
     fclose $handle
     if $length < 1
-      echo "error: no retry divider from the closed loop"
+      echo "error: no verdict from the start"
       quit 1
     end
-    let retry = $retry_s
-    if retry = 0
+    if $hit_s = 1
+      set started = 1
       break
     end
-    if $attempt = 2 or retry > 1
-      echo "note: side $side is not within 3% of its J1 after its closed loops, no err_mv"
-      set unset_sides = 1
-      break
-    end
-    echo "note: side $side runs its closed loop again at divider $retry_s"
-    set divider_s = "$retry_s"
+    set previous_s = "$divider_s $j1_s"
+    set divider_s = "$next_s"
+  end
+  if $started = 0
+    echo "note: side $side is not within 3% of its J1 after its starts, no err_mv"
+    set unset_sides = 1
+    continue
+  end
+  resume
+  let ref = v(xdut.ref)
+  let metric = v(metric_p) - v(metric_n)
+  wrdata closed_side$side$tail preset ref metric u
+  shell python3 $ROOT/benches/measure.py closed closed_side$side$tail $jtarget_s $vdd_s $uopt_s 5.01e-3
+  if $shellstatus > 0
+    echo "error: the closed-loop measurement failed"
+    quit 1
   end
   echo "divider = $divider_s"
 end

@@ -38,6 +38,9 @@ xcmp vdd 0 ib_cmp in_p in_n az az_clamp strobe dec comparator
 * LOGIC LOAD
 xload dec 0 0 vdd vdd dec_logic sky130_fd_sc_hd__buf_1
 
+* KLU solves the sparse matrix instead of ngspice's own solver
+.option klu
+
 .save v(in_p) v(in_n) v(dec) v(xcmp.out_p) v(xcmp.out_n) v(vdd)
 .control
 option noinit

@@ -2,7 +2,9 @@
 """Window measurements of the channel, oscillator and path offset benches.
 
 prerun: the first harmonic of the metric over the last dither period before a given time, and the
-divider ratio that scales it to the target. closed: u_start_mv, j1_start_mv and err_mv.
+divider ratio that scales it to the target. start: J1 of a closed loop halted just after preset
+falls, whether it is on target, and the divider for another start. closed: u_start_mv, j1_start_mv
+and err_mv.
 oscillator: frequency, start-up, dither at u with its harmonics, the peak of u before preset is
 released and the lag of every phase code. trips: the path
 offset from the decisions on a rising and a falling tone ramp.
@@ -174,27 +176,47 @@ def prerun(path, target, vdd, end, divider=1.0, previous=None):
     return j1, next_divider(target, divider, j1, previous)
 
 
-def closed(path, target, vdd, optimum, end):
-    trace = read_trace(path, ["preset", "ref", "metric", "u"])
+# a closed loop judges its error only where its own J1 is this close to the target
+J1_TOLERANCE = 0.03
+
+
+def start_harmonic(trace, vdd):
+    """J1 and the mean of u over the last reference period before preset falls."""
     level = vdd / 2
     start, stop = last_period(trace["time"], trace["ref"], level, release_time(trace, level))
     j1 = first_harmonic(trace["time"], trace["metric"], start, stop)
-    u_start = window_mean(trace["time"], trace["u"], start, stop)
+    return j1, window_mean(trace["time"], trace["u"], start, stop)
+
+
+def on_target(target, j1):
+    return abs(j1 / target - 1) <= J1_TOLERANCE
+
+
+def start(path, target, vdd, divider, previous=None):
+    """J1 of a closed loop halted after preset falls, whether it is on target, and the next divider.
+
+    The closed loop's own J1 differs from the pre-run's at the same divider by up to about 4%,
+    because the running logic is still in the pre-run, so the closed loop checks its own start.
+    """
+    trace = read_trace(path, ["preset", "ref", "metric", "u"])
+    j1, _ = start_harmonic(trace, vdd)
+    if j1 <= 0:
+        raise ValueError("no metric first harmonic")
+    return j1, on_target(target, j1), next_divider(target, divider, j1, previous)
+
+
+def closed(path, target, vdd, optimum, end):
+    trace = read_trace(path, ["preset", "ref", "metric", "u"])
+    level = vdd / 2
+    j1, u_start = start_harmonic(trace, vdd)
     if trace["time"][-1] < end:
         raise ValueError("the run ends before the judging time")
     last_start, last_stop = last_period(trace["time"], trace["ref"], level, end)
     u_end = window_mean(trace["time"], trace["u"], last_start, last_stop)
     result = {"u_start_mv": 1e3 * u_start, "j1_start_mv": 1e3 * j1}
-    if abs(j1 / target - 1) <= 0.03:
+    if on_target(target, j1):
         result["err_mv"] = 1e3 * abs(u_end - optimum)
     return result
-
-
-def retry_divider(target, divider, result):
-    """0 where the run judged its error, else the proportional divider for a second closed loop."""
-    if "err_mv" in result:
-        return 0.0
-    return divider * target / (result["j1_start_mv"] / 1e3)
 
 
 # OSCILLATOR
@@ -390,14 +412,19 @@ def main(argv=None):
     first.add_argument("divider", type=float)
     first.add_argument("ratio_file")
     first.add_argument("previous", nargs="*", type=float, help="divider and J1 of the run before")
+    begin = commands.add_parser("start")
+    begin.add_argument("trace")
+    begin.add_argument("target", type=float)
+    begin.add_argument("vdd", type=float)
+    begin.add_argument("divider", type=float)
+    begin.add_argument("start_file", help="written with 1 or 0 for on target, the next divider and J1")
+    begin.add_argument("previous", nargs="*", type=float, help="divider and J1 of the start before")
     second = commands.add_parser("closed")
     second.add_argument("trace")
     second.add_argument("target", type=float)
     second.add_argument("vdd", type=float)
     second.add_argument("optimum", type=float)
     second.add_argument("end", type=float)
-    second.add_argument("divider", type=float, nargs="?", help="divider of this run")
-    second.add_argument("retry_file", nargs="?", help="written with the divider for a second run, or 0")
     third = commands.add_parser("oscillator")
     third.add_argument("trace")
     third.add_argument("vdd", type=float)
@@ -447,12 +474,20 @@ def main(argv=None):
             print(f"{name} = {value:.5f}")
         return 0
 
+    if args.command == "start":
+        if len(args.previous) not in (0, 2):
+            parser.error("previous takes a divider and its J1")
+        if args.divider <= 0:
+            parser.error("the divider must be positive")
+        previous = tuple(args.previous) if args.previous else None
+        j1, hit, ratio = start(args.trace, args.target, args.vdd, args.divider, previous)
+        with open(args.start_file, "w") as handle:
+            handle.write(f"{int(hit)}\n{ratio:.6g}\n{j1:.6g}\n")
+        verdict = "on target" if hit else f"off target, next divider {ratio:.4f}"
+        print(f"start: J1 {1e3 * j1:.3f} mV at divider {args.divider:.4f}, {verdict}")
+        return 0
+
     result = closed(args.trace, args.target, args.vdd, args.optimum, args.end)
-    if args.retry_file is not None:
-        if args.divider is None or args.divider <= 0:
-            parser.error("a retry file needs the divider of the run")
-        with open(args.retry_file, "w") as handle:
-            handle.write(f"{retry_divider(args.target, args.divider, result):.6g}\n")
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     if "err_mv" not in result:

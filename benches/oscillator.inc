@@ -85,7 +85,7 @@ Cw_refb refb 0 30f
 
 * Gear integration, because trapezoidal ringing on the squarer's femtofarad nodes gave
 * false ref edges at ff_hot.
-.option method=gear
+.option method=gear klu
 
 .control
 set noaskquit

@@ -4,7 +4,8 @@
 * A ramp twice as fast moved single samples by up to 0.16 mV, so the rate stays.
 * Device bypass cut a sample's CPU time by 28% on the schematic comparator and moved its offset by
 * two steps of its resolution (-0.094 to -0.031 mV, 0.031 mV a step).
-.option bypass=1
+* KLU cut a sample's CPU time by a further 20% and moved its offset by one step of its resolution.
+.option bypass=1 klu
 .param fd=10k vcm=0.9 rsource=2meg
 .csparam vdd_v = {vdd}
 

@@ -525,6 +525,7 @@ def test_decisions_cut_short_fail(tmp_path):
 
 @pytest.mark.parametrize("arguments", [
     ["trips", "{path}", "1.8", "1e-3", "5e-3"],
+    ["start", "{path}", "0.05", "1.8", "0.8", "{path}.out"],
     ["oscillator", "{path}", "1.8", "0.65", "10e-6", "0.51e-3", "1.21e-3", "0.4e-3", "3.81e-3"],
 ])
 def test_garbled_trace_exits_non_zero(tmp_path, arguments):
@@ -545,23 +546,61 @@ def test_whole_periods_ignore_ripple_at_the_mean():
     assert last - first == pytest.approx(2 * PERIOD, rel=0.01)
 
 
-def test_no_retry_when_j1_is_on_target(tmp_path):
-    path = tmp_path / "closed.txt"
-    write_trace(path, *channel_trace(end=5.2e-3, j1=0.0505))
-    result = measure.closed(str(path), 0.05, VDD, 0.9, 5.01e-3)
-    assert measure.retry_divider(0.05, 0.8, result) == 0.0
+def start_trace(path, j1, release=0.8475e-3, end=0.87e-3):
+    """A closed loop halted just after preset falls, as the channel decks write it."""
+    write_trace(path, *channel_trace(release=release, end=end, j1=j1))
+
+
+def test_start_on_target_is_taken(tmp_path):
+    path = tmp_path / "start.txt"
+    start_trace(path, 0.0505)
+    j1, hit, ratio = measure.start(str(path), 0.05, VDD, 0.8)
+    assert j1 == pytest.approx(0.0505, rel=0.002)
+    assert hit
+    assert ratio == pytest.approx(0.8 * 0.05 / 0.0505, rel=0.003)
 
 
 @pytest.mark.parametrize("j1", [0.047, 0.054])
-def test_retry_divider_is_proportional_on_either_side(tmp_path, j1):
-    path = tmp_path / "closed.txt"
-    write_trace(path, *channel_trace(end=5.2e-3, j1=j1))
-    result = measure.closed(str(path), 0.05, VDD, 0.9, 5.01e-3)
-    assert measure.retry_divider(0.05, 0.8, result) == pytest.approx(0.8 * 0.05 / j1, rel=0.003)
+def test_start_off_target_gives_the_proportional_divider_on_either_side(tmp_path, j1):
+    path = tmp_path / "start.txt"
+    start_trace(path, j1)
+    found, hit, ratio = measure.start(str(path), 0.05, VDD, 0.8)
+    assert found == pytest.approx(j1, rel=0.002)
+    assert not hit
+    assert ratio == pytest.approx(0.8 * 0.05 / j1, rel=0.003)
 
 
-def test_retry_file_without_divider_fails(tmp_path):
-    path = tmp_path / "closed.txt"
-    write_trace(path, *channel_trace(end=5.2e-3))
+def test_second_start_takes_the_secant(tmp_path):
+    # 51.2 mV at 0.8 and 46 mV at 0.74: the line through both meets 50 mV at 0.786, where the
+    # proportional step from the second start alone would give 0.804
+    path = tmp_path / "start.txt"
+    start_trace(path, 0.046)
+    j1, hit, ratio = measure.start(str(path), 0.05, VDD, 0.74, previous=(0.8, 0.0512))
+    assert not hit
+    assert ratio == pytest.approx(0.74 + (0.05 - j1) * (0.8 - 0.74) / (0.0512 - j1), rel=1e-6)
+    assert ratio == pytest.approx(0.786, abs=0.002)
+
+
+def test_start_without_release_fails(tmp_path):
+    path = tmp_path / "start.txt"
+    start_trace(path, 0.05, release=1.0e-3)
+    with pytest.raises(ValueError):
+        measure.start(str(path), 0.05, VDD, 0.8)
+
+
+def test_start_file_holds_verdict_divider_and_j1(tmp_path):
+    path = tmp_path / "start.txt"
+    start_trace(path, 0.047)
+    out = tmp_path / "verdict.txt"
+    assert measure.main(["start", str(path), "0.05", str(VDD), "0.8", str(out)]) == 0
+    hit, ratio, j1 = out.read_text().split()
+    assert int(hit) == 0
+    assert float(ratio) == pytest.approx(0.8 * 0.05 / 0.047, rel=0.003)
+    assert float(j1) == pytest.approx(0.047, rel=0.002)
+
+
+def test_start_with_half_a_previous_point_fails(tmp_path):
+    path = tmp_path / "start.txt"
+    start_trace(path, 0.05)
     with pytest.raises(SystemExit):
-        measure.main(["closed", str(path), "0.05", str(VDD), "0.9", "5.01e-3", "0", str(tmp_path / "retry.txt")])
+        measure.main(["start", str(path), "0.05", str(VDD), "0.8", str(tmp_path / "verdict.txt"), "0.7"])
