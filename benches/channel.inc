@@ -109,6 +109,9 @@ alterparam rsweep = 1e12
 set unset_sides = 0
 set wr_singlescale
 set wr_vecnames
+* traces for measure.py at 15 digits: at ff, 70 C with res and cap low a path offset run took
+* 10 fs steps at a slot edge, which 10 digits wrote as equal times
+set numdgt=15
 set vdd_s = "$&vdd_v"
 set tail = ".txt"
 

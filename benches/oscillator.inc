@@ -91,6 +91,9 @@ Cw_refb refb 0 30f
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+* traces for measure.py at 15 digits: at ff, 70 C with res and cap low a path offset run took
+* 10 fs steps at a slot edge, which 10 digits wrote as equal times
+set numdgt=15
 * The run starts from the operating point with the supply at 0 V, as the channel benches do. The
 * ring is then at rest, and hold is charged towards vpreset through the preset path, which is the
 * harder start for the power-up excursion.

@@ -50,6 +50,9 @@ Rn tone_n metric_n {rsource}
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+* traces for measure.py at 15 digits: at ff, 70 C with res and cap low a path offset run took
+* 10 fs steps at a slot edge, which 10 digits wrote as equal times
+set numdgt=15
 tran 1u 6.6m 0 2u
 
 * DECISIONS

@@ -49,7 +49,7 @@ clamp and input switches each held well under 0.1 mV.
 Fix
 ---
 
-We enlarged the devices that set the share and kept every current:
+The devices that set the share were enlarged and every current kept:
 
 - the second stage pair from 2/2 um to 4/4 um, drawn as four fingers each in common centroid;
 - the mirror from 1.4/2 um to 5.6/8 um, 16 times the area;

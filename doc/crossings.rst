@@ -53,14 +53,14 @@ ss_cold_rc_high (ss, 0 C, 1.62 V, res and cap high)
      - Command
    * - frequency
      - 6.5 to 13.5 kHz
-     - 7.323
-     - 7.323
+     - 7.322
+     - 7.322
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - frequency_margin
      - 6.83 to 12.83 kHz
-     - 7.323
-     - 7.323
+     - 7.322
+     - 7.322
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - oscillator_startup
@@ -77,14 +77,14 @@ ss_cold_rc_high (ss, 0 C, 1.62 V, res and cap high)
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - reference_phase
      - at most 20 deg
-     - 12.06
-     - 10.04, 12.06, 8.248, 8.47, 9.22, 10.69, 2.317, 0.9218, 1.196, 3.273, 2.455, 0.0418
+     - 10.71
+     - 9.309, 10.19, 9.908, 10.71, 9.541, 10.42, 0.9462, 2.153, 1.337, 1.292, 1.698, 1.737
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - dither_second_harmonic
      - at most 5 %
-     - 1.344
-     - 1.344
+     - 1.336
+     - 1.336
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - power_up_excursion
@@ -95,14 +95,14 @@ ss_cold_rc_high (ss, 0 C, 1.62 V, res and cap high)
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - j1_reach
      - at least 55.6 mV
-     - 81.27
-     - 81.27, 91.33
+     - 81.14
+     - 81.14, 90.54
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ss_cold_rc_high -j 1 --out build/crossings/j1_reach/ss_cold_rc_high``
    * - j1_reach_divider
      - at most 0.9
-     - 0.6167
-     - 0.6167, 0.5492
+     - 0.6129
+     - 0.6129, 0.5643
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ss_cold_rc_high -j 1 --out build/crossings/j1_reach/ss_cold_rc_high``
    * - dither_purity
@@ -125,14 +125,14 @@ ss_cold_rc_high (ss, 0 C, 1.62 V, res and cap high)
      - ``signoff sim tools/crossings.toml multiplier_offset --corner ss_cold_rc_high -j 1 --out build/crossings/multiplier_offset/ss_cold_rc_high --samples 0``
    * - comparator_offset_raw_nominal
      - none, reported
-     - 0.05259
-     - 0.05259
+     - 0.05043
+     - 0.05043
      - reported
      - ``signoff sim tools/crossings.toml comparator_offset --corner ss_cold_rc_high -j 1 --out build/crossings/comparator_offset/ss_cold_rc_high --samples 0``
    * - comparator_offset_residual_nominal
      - none, reported
-     - 0.05252
-     - 0.05252
+     - 0.05036
+     - 0.05036
      - reported
      - ``signoff sim tools/crossings.toml comparator_offset --corner ss_cold_rc_high -j 1 --out build/crossings/comparator_offset/ss_cold_rc_high --samples 0``
    * - path_offset_nominal
@@ -149,8 +149,8 @@ ss_cold_rc_high (ss, 0 C, 1.62 V, res and cap high)
      - ``signoff sim tools/crossings.toml buffer_stability --corner ss_cold_rc_high -j 1 --out build/crossings/buffer_stability/ss_cold_rc_high``
    * - power
      - at most 4 uW
-     - 1.7
-     - 1.7
+     - 1.734
+     - 1.734
      - met
      - ``signoff sim tools/crossings.toml power --corner ss_cold_rc_high -j 1 --out build/crossings/power/ss_cold_rc_high``
    * - function_typical
@@ -198,20 +198,20 @@ ss_cold_vdd_high (ss, 0 C, 1.98 V, res and cap typical)
      - Command
    * - frequency
      - 6.5 to 13.5 kHz
-     - 9.44
-     - 9.44
+     - 9.441
+     - 9.441
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - frequency_margin
      - 6.83 to 12.83 kHz
-     - 9.44
-     - 9.44
+     - 9.441
+     - 9.441
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - oscillator_startup
      - at most 1 ms
-     - 0.4767
-     - 0.4767
+     - 0.4766
+     - 0.4766
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - dither_amplitude
@@ -222,14 +222,14 @@ ss_cold_vdd_high (ss, 0 C, 1.98 V, res and cap typical)
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - reference_phase
      - at most 20 deg
-     - 12.78
-     - 6.325, 9.243, 9.614, 10.31, 12.45, 12.78, 0.436, 0.6207, 2.879, 2.648, 0.7042, 2.579
+     - 12.75
+     - 7.606, 10.73, 10.79, 10.9, 11.22, 12.75, 0.0675, 2.103, 1.937, 3.333, 1.341, 2.231
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - dither_second_harmonic
      - at most 5 %
-     - 1.538
-     - 1.538
+     - 1.546
+     - 1.546
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - power_up_excursion
@@ -240,14 +240,14 @@ ss_cold_vdd_high (ss, 0 C, 1.98 V, res and cap typical)
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - j1_reach
      - at least 55.6 mV
-     - 75.2
-     - 75.2, 79.62
+     - 74.99
+     - 74.99, 79.97
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ss_cold_vdd_high -j 1 --out build/crossings/j1_reach/ss_cold_vdd_high``
    * - j1_reach_divider
      - at most 0.9
-     - 0.6914
-     - 0.6914, 0.6334
+     - 0.6759
+     - 0.6759, 0.6394
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ss_cold_vdd_high -j 1 --out build/crossings/j1_reach/ss_cold_vdd_high``
    * - dither_purity
@@ -270,20 +270,20 @@ ss_cold_vdd_high (ss, 0 C, 1.98 V, res and cap typical)
      - ``signoff sim tools/crossings.toml multiplier_offset --corner ss_cold_vdd_high -j 1 --out build/crossings/multiplier_offset/ss_cold_vdd_high --samples 0``
    * - comparator_offset_raw_nominal
      - none, reported
-     - 0.07685
-     - 0.07685
+     - 0.08146
+     - 0.08147
      - reported
      - ``signoff sim tools/crossings.toml comparator_offset --corner ss_cold_vdd_high -j 1 --out build/crossings/comparator_offset/ss_cold_vdd_high --samples 0``
    * - comparator_offset_residual_nominal
      - none, reported
-     - 0.07686
-     - 0.07686
+     - 0.08148
+     - 0.08148
      - reported
      - ``signoff sim tools/crossings.toml comparator_offset --corner ss_cold_vdd_high -j 1 --out build/crossings/comparator_offset/ss_cold_vdd_high --samples 0``
    * - path_offset_nominal
      - -1.5 to 1.5 mV
-     - -0.1562
-     - -0.1562
+     - -0.09375
+     - -0.09375
      - met
      - ``signoff sim tools/crossings.toml path_offset --corner ss_cold_vdd_high -j 1 --out build/crossings/path_offset/ss_cold_vdd_high --samples 0``
    * - buffer_stability
@@ -294,8 +294,8 @@ ss_cold_vdd_high (ss, 0 C, 1.98 V, res and cap typical)
      - ``signoff sim tools/crossings.toml buffer_stability --corner ss_cold_vdd_high -j 1 --out build/crossings/buffer_stability/ss_cold_vdd_high``
    * - power
      - at most 4 uW
-     - 2.144
-     - 2.144
+     - 2.201
+     - 2.201
      - met
      - ``signoff sim tools/crossings.toml power --corner ss_cold_vdd_high -j 1 --out build/crossings/power/ss_cold_vdd_high``
    * - function_typical
@@ -367,33 +367,33 @@ ff_hot_vdd_low (ff, 70 C, 1.62 V, res and cap low)
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_vdd_low -j 1 --out build/crossings/oscillator/ff_hot_vdd_low``
    * - reference_phase
      - at most 20 deg
-     - 13.55
-     - 10.37, 8.779, 11.68, 12.68, 13.55, 11.42, 0.5059, 0.8316, 3.272, 1.601, 0.4951, 1.788
+     - 12.56
+     - 11.73, 12.56, 7.949, 8.701, 9.815, 8.341, 2.955, 1.432, 0.6386, 2.571, 2.155, 2.49
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_vdd_low -j 1 --out build/crossings/oscillator/ff_hot_vdd_low``
    * - dither_second_harmonic
      - at most 5 %
-     - 1.697
-     - 1.697
+     - 1.661
+     - 1.661
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_vdd_low -j 1 --out build/crossings/oscillator/ff_hot_vdd_low``
    * - power_up_excursion
      - at most 300 mV
-     - 114.6
-     - 114.6
+     - 114.8
+     - 114.8
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_vdd_low -j 1 --out build/crossings/oscillator/ff_hot_vdd_low``
    * - j1_reach
      - at least 55.6 mV
-     - 56.91
-     - 56.91, 58.37
+     - 56.83
+     - 56.83, 59.63
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ff_hot_vdd_low -j 1 --out build/crossings/j1_reach/ff_hot_vdd_low``
    * - j1_reach_divider
      - at most 0.9
-     - 0.9029
-     - 0.9029, 0.8842
-     - missed
+     - 0.8961
+     - 0.8961, 0.878
+     - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ff_hot_vdd_low -j 1 --out build/crossings/j1_reach/ff_hot_vdd_low``
    * - dither_purity
      - at least 40 dB
@@ -415,20 +415,20 @@ ff_hot_vdd_low (ff, 70 C, 1.62 V, res and cap low)
      - ``signoff sim tools/crossings.toml multiplier_offset --corner ff_hot_vdd_low -j 1 --out build/crossings/multiplier_offset/ff_hot_vdd_low --samples 0``
    * - comparator_offset_raw_nominal
      - none, reported
-     - 0.3093
-     - 0.3093
+     - 0.3103
+     - 0.3103
      - reported
      - ``signoff sim tools/crossings.toml comparator_offset --corner ff_hot_vdd_low -j 1 --out build/crossings/comparator_offset/ff_hot_vdd_low --samples 0``
    * - comparator_offset_residual_nominal
      - none, reported
-     - 0.3093
-     - 0.3093
+     - 0.3103
+     - 0.3103
      - reported
      - ``signoff sim tools/crossings.toml comparator_offset --corner ff_hot_vdd_low -j 1 --out build/crossings/comparator_offset/ff_hot_vdd_low --samples 0``
    * - path_offset_nominal
      - -1.5 to 1.5 mV
-     - -0.09375
-     - -0.09375
+     - -0
+     - -0
      - met
      - ``signoff sim tools/crossings.toml path_offset --corner ff_hot_vdd_low -j 1 --out build/crossings/path_offset/ff_hot_vdd_low --samples 0``
    * - buffer_stability
@@ -439,8 +439,8 @@ ff_hot_vdd_low (ff, 70 C, 1.62 V, res and cap low)
      - ``signoff sim tools/crossings.toml buffer_stability --corner ff_hot_vdd_low -j 1 --out build/crossings/buffer_stability/ff_hot_vdd_low``
    * - power
      - at most 4 uW
-     - 1.94
-     - 1.94
+     - 2.062
+     - 2.062
      - met
      - ``signoff sim tools/crossings.toml power --corner ff_hot_vdd_low -j 1 --out build/crossings/power/ff_hot_vdd_low``
    * - function_typical
@@ -506,14 +506,14 @@ ff_hot_rc_low (ff, 70 C, 1.98 V, res and cap low)
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_rc_low -j 1 --out build/crossings/oscillator/ff_hot_rc_low``
    * - dither_amplitude
      - at least 88 mV
-     - 86.89
-     - 86.89
+     - 86.92
+     - 86.92
      - missed
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_rc_low -j 1 --out build/crossings/oscillator/ff_hot_rc_low``
    * - reference_phase
      - at most 20 deg
-     - 14.01
-     - 6.949, 12.58, 10.93, 10.84, 14.01, 8.5, 1.682, 2.466, 5.65, 4.596, 2.021, 3.228
+     - 14.6
+     - 7.426, 11.38, 7.877, 7.585, 14.6, 8.909, 0.2527, 4.664, 2.771, 0.274, 4.562, 1.455
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_rc_low -j 1 --out build/crossings/oscillator/ff_hot_rc_low``
    * - dither_second_harmonic
@@ -530,14 +530,14 @@ ff_hot_rc_low (ff, 70 C, 1.98 V, res and cap low)
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_rc_low -j 1 --out build/crossings/oscillator/ff_hot_rc_low``
    * - j1_reach
      - at least 55.6 mV
-     - 57.02
-     - 57.02, 58.78
+     - 57.9
+     - 57.9, 58.69
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ff_hot_rc_low -j 1 --out build/crossings/j1_reach/ff_hot_rc_low``
    * - j1_reach_divider
      - at most 0.9
-     - 0.8982
-     - 0.8982, 0.8772
+     - 0.8948
+     - 0.8948, 0.8757
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ff_hot_rc_low -j 1 --out build/crossings/j1_reach/ff_hot_rc_low``
    * - dither_purity
@@ -560,20 +560,20 @@ ff_hot_rc_low (ff, 70 C, 1.98 V, res and cap low)
      - ``signoff sim tools/crossings.toml multiplier_offset --corner ff_hot_rc_low -j 1 --out build/crossings/multiplier_offset/ff_hot_rc_low --samples 0``
    * - comparator_offset_raw_nominal
      - none, reported
-     - 0.2763
-     - 0.2763
+     - 0.2732
+     - 0.2732
      - reported
      - ``signoff sim tools/crossings.toml comparator_offset --corner ff_hot_rc_low -j 1 --out build/crossings/comparator_offset/ff_hot_rc_low --samples 0``
    * - comparator_offset_residual_nominal
      - none, reported
-     - 0.2763
-     - 0.2763
+     - 0.2732
+     - 0.2732
      - reported
      - ``signoff sim tools/crossings.toml comparator_offset --corner ff_hot_rc_low -j 1 --out build/crossings/comparator_offset/ff_hot_rc_low --samples 0``
    * - path_offset_nominal
      - -1.5 to 1.5 mV
-     - -0.0625
-     - -0.0625
+     - -0.125
+     - -0.125
      - met
      - ``signoff sim tools/crossings.toml path_offset --corner ff_hot_rc_low -j 1 --out build/crossings/path_offset/ff_hot_rc_low --samples 0``
    * - buffer_stability
@@ -584,8 +584,8 @@ ff_hot_rc_low (ff, 70 C, 1.98 V, res and cap low)
      - ``signoff sim tools/crossings.toml buffer_stability --corner ff_hot_rc_low -j 1 --out build/crossings/buffer_stability/ff_hot_rc_low``
    * - power
      - at most 4 uW
-     - 2.831
-     - 2.831
+     - 2.844
+     - 2.844
      - met
      - ``signoff sim tools/crossings.toml power --corner ff_hot_rc_low -j 1 --out build/crossings/power/ff_hot_rc_low``
    * - function_typical
@@ -633,14 +633,14 @@ tt_cold (tt, 0 C, 1.8 V)
      - Command
    * - frequency
      - 6.5 to 13.5 kHz
-     - 9.37
-     - 9.37
+     - 9.369
+     - 9.369
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - frequency_margin
      - 6.83 to 12.83 kHz
-     - 9.37
-     - 9.37
+     - 9.369
+     - 9.369
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - oscillator_startup
@@ -651,38 +651,38 @@ tt_cold (tt, 0 C, 1.8 V)
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - dither_amplitude
      - at least 88 mV
-     - 105.6
-     - 105.6
+     - 105.7
+     - 105.7
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - reference_phase
      - at most 20 deg
-     - 12.58
-     - 11.35, 9.032, 8.923, 6.234, 12.58, 11.41, 1.397, 0.054, 2.685, 1.27, 0.98, 3.097
+     - 11.53
+     - 11.21, 8.836, 6.127, 10.37, 9.938, 11.53, 3.85, 1.118, 0.6212, 1.621, 0.9044, 2.443
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - dither_second_harmonic
      - at most 5 %
-     - 1.515
-     - 1.515
+     - 1.506
+     - 1.506
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - power_up_excursion
      - at most 300 mV
-     - 155.5
-     - 155.5
+     - 155.6
+     - 155.6
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - j1_reach
      - at least 55.6 mV
-     - 70.59
-     - 70.59, 76.6
+     - 70.53
+     - 70.53, 75.96
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner tt_cold -j 1 --out build/crossings/j1_reach/tt_cold``
    * - j1_reach_divider
      - at most 0.9
-     - 0.701
-     - 0.701, 0.6573
+     - 0.6972
+     - 0.6972, 0.6397
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner tt_cold -j 1 --out build/crossings/j1_reach/tt_cold``
    * - dither_purity
@@ -729,8 +729,8 @@ tt_cold (tt, 0 C, 1.8 V)
      - ``signoff sim tools/crossings.toml buffer_stability --corner tt_cold -j 1 --out build/crossings/buffer_stability/tt_cold``
    * - power
      - at most 4 uW
-     - 1.936
-     - 1.936
+     - 1.935
+     - 1.935
      - met
      - ``signoff sim tools/crossings.toml power --corner tt_cold -j 1 --out build/crossings/power/tt_cold``
    * - function_typical
@@ -778,14 +778,14 @@ tt_hot (tt, 70 C, 1.8 V)
      - Command
    * - frequency
      - 6.5 to 13.5 kHz
-     - 9.137
-     - 9.137
+     - 9.134
+     - 9.134
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - frequency_margin
      - 6.83 to 12.83 kHz
-     - 9.137
-     - 9.137
+     - 9.134
+     - 9.134
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - oscillator_startup
@@ -796,38 +796,38 @@ tt_hot (tt, 70 C, 1.8 V)
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - dither_amplitude
      - at least 88 mV
-     - 97.87
-     - 97.87
+     - 97.89
+     - 97.89
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - reference_phase
      - at most 20 deg
-     - 11.48
-     - 8.071, 8.647, 10.09, 8.794, 11.48, 8.864, 2.093, 0.923, 0.5368, 1.215, 0.7045, 0.22
+     - 12.19
+     - 8.281, 12.19, 9.505, 11.38, 9.47, 8.697, 1.505, 1.908, 2.622, 2.249, 1.007, 0.5339
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - dither_second_harmonic
      - at most 5 %
-     - 1.594
-     - 1.594
+     - 1.596
+     - 1.596
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - power_up_excursion
      - at most 300 mV
-     - 97.5
-     - 97.5
+     - 97.55
+     - 97.55
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - j1_reach
      - at least 55.6 mV
-     - 63.92
-     - 63.92, 66.92
+     - 63.85
+     - 63.85, 67.04
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner tt_hot -j 1 --out build/crossings/j1_reach/tt_hot``
    * - j1_reach_divider
      - at most 0.9
-     - 0.8359
-     - 0.8359, 0.7852
+     - 0.8407
+     - 0.8407, 0.7848
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner tt_hot -j 1 --out build/crossings/j1_reach/tt_hot``
    * - dither_purity
@@ -850,20 +850,20 @@ tt_hot (tt, 70 C, 1.8 V)
      - ``signoff sim tools/crossings.toml multiplier_offset --corner tt_hot -j 1 --out build/crossings/multiplier_offset/tt_hot --samples 0``
    * - comparator_offset_raw_nominal
      - none, reported
-     - 0.2749
-     - 0.2749
+     - 0.2772
+     - 0.2772
      - reported
      - ``signoff sim tools/crossings.toml comparator_offset --corner tt_hot -j 1 --out build/crossings/comparator_offset/tt_hot --samples 0``
    * - comparator_offset_residual_nominal
      - none, reported
-     - 0.2749
-     - 0.2749
+     - 0.2772
+     - 0.2772
      - reported
      - ``signoff sim tools/crossings.toml comparator_offset --corner tt_hot -j 1 --out build/crossings/comparator_offset/tt_hot --samples 0``
    * - path_offset_nominal
      - -1.5 to 1.5 mV
-     - -0.125
-     - -0.125
+     - -0.09375
+     - -0.09375
      - met
      - ``signoff sim tools/crossings.toml path_offset --corner tt_hot -j 1 --out build/crossings/path_offset/tt_hot --samples 0``
    * - buffer_stability
@@ -874,8 +874,8 @@ tt_hot (tt, 70 C, 1.8 V)
      - ``signoff sim tools/crossings.toml buffer_stability --corner tt_hot -j 1 --out build/crossings/buffer_stability/tt_hot``
    * - power
      - at most 4 uW
-     - 1.936
-     - 1.936
+     - 1.952
+     - 1.951
      - met
      - ``signoff sim tools/crossings.toml power --corner tt_hot -j 1 --out build/crossings/power/tt_hot``
    * - function_typical
@@ -926,72 +926,72 @@ and two runs at once on the shared machine.
      - tt_cold
      - tt_hot
    * - oscillator
-     - 38 s
-     - 49 s
-     - 56 s
-     - 55 s
-     - 47 s
-     - 38 s
+     - 21 s
+     - 28 s
+     - 26 s
+     - 35 s
+     - 28 s
+     - 27 s
    * - j1_reach
-     - 133 s
-     - 138 s
+     - 64 s
+     - 76 s
+     - 56 s
      - 101 s
-     - 159 s
-     - 157 s
-     - 119 s
+     - 105 s
+     - 75 s
    * - dither_purity
+     - 7 s
      - 8 s
-     - 10 s
-     - 10 s
      - 9 s
      - 8 s
-     - 8 s
+     - 7 s
+     - 9 s
    * - lowpass_tune
      - 10 s
-     - 14 s
-     - 10 s
-     - 11 s
      - 12 s
      - 10 s
-   * - multiplier_offset
-     - 8 s
-     - 8 s
-     - 7 s
-     - 7 s
+     - 11 s
      - 9 s
+     - 9 s
+   * - multiplier_offset
      - 7 s
+     - 7 s
+     - 7 s
+     - 6 s
+     - 7 s
+     - 6 s
    * - comparator_offset
-     - 35 s
-     - 35 s
-     - 34 s
-     - 36 s
-     - 35 s
-     - 36 s
+     - 19 s
+     - 20 s
+     - 18 s
+     - 20 s
+     - 21 s
+     - 25 s
    * - path_offset
-     - 113 s
-     - 125 s
-     - 122 s
-     - 123 s
-     - 125 s
-     - 114 s
+     - 74 s
+     - 66 s
+     - 60 s
+     - 45 s
+     - 52 s
+     - 61 s
    * - buffer_stability
      - 5 s
      - 5 s
      - 5 s
      - 5 s
-     - 5 s
-     - 5 s
+     - 6 s
+     - 4 s
    * - power
-     - 283 s
-     - 293 s
-     - 253 s
-     - 296 s
-     - 353 s
-     - 219 s
+     - 163 s
+     - 240 s
+     - 126 s
+     - 182 s
+     - 227 s
+     - 153 s
    * - all benches
-     - 634 s
-     - 675 s
-     - 597 s
-     - 701 s
-     - 750 s
-     - 554 s
+     - 369 s
+     - 463 s
+     - 318 s
+     - 413 s
+     - 463 s
+     - 368 s

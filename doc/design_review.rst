@@ -140,7 +140,12 @@ table keeps the failing case, its severity, the fix and the bench or run that no
      - The whole .ci/run took 257 CPU minutes, so it could not finish in 120 minutes on two cores. One
        side of a channel bench cost 406 to 425 s of CPU.
      - major
-     - The pre-runs that set the plant's divider run with the logic held in reset, where they cost a
-       fifth of the time. The closed loops use device bypass and the default truncation tolerance that
-       XSPICE had lowered. The power bench runs on KLU.
-     - /usr/bin/time on .ci/run on a clean clone, recorded in the README.
+     - The pre-run that sets the plant's divider runs with the logic held in reset, one a start side.
+       The closed loops use device bypass and the default truncation tolerance that XSPICE had
+       lowered, and check their own J1 when preset falls, so a miss costs 0.87 ms instead of a
+       whole closed loop. The charge pump's unit legs are m groups and the comparator's reference
+       mirrors are drawn as three wide fingers, 43 fewer devices in every closed loop. The channel,
+       power, path offset, oscillator and comparator offset decks solve on KLU. A clean-clone
+       .ci/run of a957225 took 142 CPU minutes and 20.5 minutes on 8 cores; its longest deck ran
+       for 443 s.
+     - /usr/bin/time on .ci/run on a clean clone, recorded in the README (Run time).

@@ -2,7 +2,7 @@ Path offset by block
 ====================
 
 The path offset row judges the multiplier, the lowpass and the auto-zeroed comparator together,
-referred to the metric's first harmonic. To see which block sets it, we ran the path offset bench
+referred to the metric's first harmonic. To see which block sets it, the path offset bench was run
 with mismatch in one block at a time. The kit's transistor models scale their mismatch by the
 global parameter MC_MM_SWITCH, and a subcircuit parameter of the same name overrides it for
 everything inside. The bench holds the other blocks in wrappers that set it to 0 (benches/quiet.inc).
@@ -56,5 +56,30 @@ path_offset over 20 samples at tt with the comparator extracted, in the .ci/run 
 revision, is given in the README's results. The target of 1.0 mV at 3 sigma (R6) is met there with
 room for the extraction.
 
-``make offset-breakdown`` runs the same three shares on the committed benches, 10 samples each. It
-was not run on the final revision, because its 30 runs cost about 45 CPU minutes.
+``make offset-breakdown`` runs the same three shares on the committed benches, 10 samples each
+(seeds 1 to 10, tt, comparator extracted, multiplier at 100 nA). Its run on revision a957225 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Mean (mV)
+     - Sigma (mV)
+     - Range (mV)
+   * - multiplier alone
+     - -0.078
+     - 0.049
+     - -0.156 to -0.031
+   * - lowpass alone
+     - -0.069
+     - 0.167
+     - -0.375 to 0.094
+   * - comparator alone
+     - -0.100
+     - 0.069
+     - -0.219 to 0.000
+
+The lowpass still holds the largest share, now half of what it was with the multiplier at 50 nA.
+The means near -0.07 to -0.10 mV in every row are the path's systematic offset without mismatch,
+about three steps of the bench's resolution. In the 20-sample path_offset row of the .ci/run of
+the same revision the whole path gave -0.775 mV at mean minus 3 sigma.

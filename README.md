@@ -33,14 +33,15 @@ follower copies the third stage's output onto Cc, which takes 0.94 of the 4.9 pF
 The specification asks for an oscillator with amplitude control. This bias sets the amplitude open
 loop and does not regulate it. The figures below (dither_amplitude, its mismatch row and the two
 harmonic rows) give the dither at u as it comes out, and doc/crossings.rst gives it at the crossed
-corners (make crossings on a clone of c52a194, the j1_reach runs made again after the fix of its
-pre-run-only figure). At ff, 70 C with res and cap low the dither falls to 86 to 87 mV, under the
-project's 88 mV, which is listed in signoff/pending.
+corners (make crossings on revision a957225; path_offset at ff, 70 C, 1.98 V run again after its
+trace was written at 15 digits). At ff, 70 C with res and cap low the dither falls to 86 to 87 mV,
+under the project's 88 mV, which is listed in signoff/pending; the plant divider for J1 = 50 mV
+is 0.895 to 0.896 there, inside its 0.9.
 
 ## Results
 
 Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of revision
-c52a194 (SIGNOFF OPEN, every failing item listed in signoff/pending). Every bench simulates the
+a957225 (SIGNOFF OPEN, every failing item listed in signoff/pending). Every bench simulates the
 comparator from its extracted layout (capacitance only) and every other block from its schematic;
 signoff's table calls every figure "schematic" because the configuration is of kind models. Rows
 held at every corner give the worst of tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low R and C) and
@@ -50,45 +51,46 @@ passed DRC in both decks, LVS, its decision row at every corner and its planted 
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | at most 25 mV | 12.95 mV | tt | met on the schematic |
-| lock | at most 25 mV | 15.895 mV | ss_cold | met on the schematic |
-| small_metric | at most 60 mV | 19.586 mV | tt | met on the schematic |
-| small_metric_mismatch | at most 60 mV | 22.916 mV | tt sample 12 | met on the schematic |
-| small_metric_3mv (stretch) | at most 60 mV | 207.48 mV | tt | missed on the schematic (stretch) |
+| function_typical | at most 25 mV | 18.214 mV | tt | met on the schematic |
+| lock | at most 25 mV | 18.214 mV | tt | met on the schematic |
+| small_metric | at most 60 mV | 12.699 mV | tt | met on the schematic |
+| small_metric_mismatch | at most 60 mV | 19.033 mV | tt sample 7 | met on the schematic |
+| small_metric_3mv (stretch) | at most 60 mV | 19.115 mV | tt | met on the schematic (stretch) |
 | model_agreement | at most 25 % | none |  | not measured |
-| path_offset (comparator extracted) | at least -1.5, at most 1.5 mV | -0.53565 mV | tt, 3sigma of 20 samples | met on the schematic |
-| comparator_offset_raw (reported) | no limit  | 2.9478 mV | tt, sigma of 20 samples | measured on the schematic (stretch) |
-| comparator_offset_residual (reported) | no limit  | 1.0963 mV | tt, sigma of 20 samples | measured on the schematic (stretch) |
+| path_offset (comparator extracted) | at least -1.5, at most 1.5 mV | -0.77508 mV | tt, 3sigma of 20 samples | met on the schematic |
+| comparator_offset_raw (reported) | no limit | 2.8749 mV | tt, sigma of 20 samples | measured on the schematic (stretch) |
+| comparator_offset_residual (reported) | no limit | 1.0012 mV | tt, sigma of 20 samples | measured on the schematic (stretch) |
 | dither_purity | at least 40 dB | 54.144 dB | ss_cold | met on the schematic |
-| frequency | at least 6.5, at most 13.5 kHz | 7.1548 kHz | ff_hot | met on the schematic |
-| oscillator_startup | at most 1 ms | 0.44997 ms | ff_hot | met on the schematic |
+| frequency | at least 6.5, at most 13.5 kHz | 7.1543 kHz | ff_hot | met on the schematic |
+| oscillator_startup | at most 1 ms | 0.44998 ms | ff_hot | met on the schematic |
 | buffer_stability | at least 60 deg | 69.294 deg | ss_cold | met on the schematic |
-| power | at most 4 uW | 1.9273 uW | tt | met on the schematic |
-| sequencer_bench | at most 0  | none |  | not measured |
-| sequencer_reset | at most 0  | none |  | not measured |
+| power | at most 4 uW | 1.9225 uW | tt | met on the schematic |
+| sequencer_bench | at most 0 | none |  | not measured |
+| sequencer_reset | at most 0 | none |  | not measured |
 | sequencer_setup_slack | at least 0 ns | none |  | not measured |
 | sequencer_hold_slack | at least 0 ns | none |  | not measured |
-| sequencer_route | at most 0  | none |  | not measured |
-| reference_phase (project) | at most 20 deg | 13.469 deg | ff_hot | met on the schematic |
-| dither_amplitude (project) | at least 88 mV | 101.62 mV | ss_cold | met on the schematic |
-| lock_divider (project) | at most 0.9  | 0.86078 | ff_hot | met on the schematic |
-| dither_second_harmonic (project) | at most 5 % | 1.6626 % | ss_cold | met on the schematic |
-| dither_third_harmonic (project) | no limit  | 7.1091 % | tt | measured on the schematic (stretch) |
-| oscillator_startup_mismatch (project) | at most 1 ms | 0.47145 ms | tt sample 12 | met on the schematic |
-| frequency_mismatch (project) | at least 6.5, at most 13.5 kHz | 9.201 kHz | tt sample 7 | met on the schematic |
-| dither_amplitude_mismatch (project) | at least 88 mV | 91.642 mV | tt sample 13 | met on the schematic |
-| reference_phase_mismatch (project) | at most 20 deg | 15.55 deg | tt sample 9 | met on the schematic |
+| sequencer_route | at most 0 | none |  | not measured |
+| reference_phase (project) | at most 20 deg | 12.409 deg | ff_hot | met on the schematic |
+| dither_amplitude (project) | at least 88 mV | 101.67 mV | ss_cold | met on the schematic |
+| lock_divider (project) | at most 0.9 | 0.85142 | ff_hot | met on the schematic |
+| dither_second_harmonic (project) | at most 5 % | 1.6422 % | ss_cold | met on the schematic |
+| dither_third_harmonic (project) | no limit | 7.1391 % | tt | measured on the schematic (stretch) |
+| oscillator_startup_mismatch (project) | at most 1 ms | 0.47128 ms | tt sample 12 | met on the schematic |
+| frequency_mismatch (project) | at least 6.5, at most 13.5 kHz | 9.1885 kHz | tt sample 7 | met on the schematic |
+| dither_amplitude_mismatch (project) | at least 88 mV | 91.444 mV | tt sample 13 | met on the schematic |
+| reference_phase_mismatch (project) | at most 20 deg | 15.903 deg | tt sample 2 | met on the schematic |
 | power_up_excursion (project) | at most 300 mV | 146.75 mV | ss_cold | met on the schematic |
 | lowpass_tune_purity (project) | at least 40 dB | 45.694 dB | ff_hot | met on the schematic |
-| multiplier_offset (project) | no limit  | -0.4034 mV | tt, 3sigma of 20 samples | measured on the schematic (stretch) |
+| multiplier_offset (project) | no limit | -0.4034 mV | tt, 3sigma of 20 samples | measured on the schematic (stretch) |
 | buffer_stability_supply_temp (project) | at least 60 deg | 69.294 deg | ss_cold temp=0 vdd=1.62 | met on the schematic |
 
-- small_metric_3mv is a stretch row and gates nothing. Its upper start side settled at 1.108 V,
-  207 mV above the optimum, after first moving down to 1.06 V. The lower side locked within
-  4.5 mV. It met at 7.7 mV on an earlier revision (9fd311f) and the cause was not found.
-- In two sides (channel_lock at ff_hot, lower; channel_small at tt, lower) the first closed loop's
-  own J1 was 3.1% and 3.6% off its target, and the second closed loop at the corrected divider was
-  judged (err_mv 0.18 and 19.6 mV).
+- small_metric_3mv is a stretch row and gates nothing. It met here on both start sides (19.1 mV
+  lower, 8.3 mV upper). On revision c52a194 its upper side had settled at 1.108 V, 207 mV above the
+  optimum, after a closed loop whose start J1 had been set by two pre-runs; that case was not
+  investigated further, and the row is a single run at tt, so it is no proof that it cannot recur.
+- Three sides started their closed loop three times before its own J1 was within 3% (channel_lock
+  at ff_hot, lower; channel_small at ff_hot, upper; channel_stretch at tt, lower); every other side
+  started on target the first time.
 - Each channel bench also prints u_opt_mv, u_start_mv, j1_start_mv and the divider of every side.
 - The planted fault in the channel configuration (the buffer's Miller capacitor drawn 3 um wide
   instead of 30 um) is caught by buffer_stability. The layout fault (two fingers of the preamp pair
@@ -101,44 +103,52 @@ revision):
 
 ## Run time
 
-A whole `.ci/run` on a clean clone of revision 6d05efc took 237 minutes of CPU time (14,208 s user,
-/usr/bin/time) and 34 minutes of wall time on 8 cores, with no other work on the machine for most
-of the run. That is over the 180 CPU minutes that two cores need to finish well inside CI's 120
-minutes, so a two-core machine would take about two hours. The final revision c52a194 took 240
-minutes of CPU and 41 minutes of wall time, while the crossed-corner runs (`make crossings`,
-two at a time) shared the machine, which inflates its CPU time.
+A whole `.ci/run` on a clean clone of revision a957225 took 142 minutes of CPU time (8,523 s user
+and 67 s system, /usr/bin/time) and 20.5 minutes of wall time on 8 cores, with no other work on the
+machine. On two cores the same work needs about 71 minutes of wall time, inside CI's 120 minutes.
+The longest single deck, channel_lock at ss_cold with both start sides, ran for 443 s.
 
-Where the CPU goes, from the run times of revision 6d05efc (wall time of each run, eight at once):
+Where the time goes, from the run times of the same run (wall time of each run, eight at once; the
+sum is close to the CPU time, because each ngspice run holds one thread):
 
-| Bench | Runs | Minutes | One run |
+| Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| channel_small_mm | 20 | 92 | 275 s |
-| path_offset | 20 | 51 | 153 s |
-| channel_lock | 3 | 35 | 697 s (two sides) |
-| channel_small | 3 | 29 | 577 s (two sides) |
-| comparator_offset | 20 | 14 | 42 s |
-| oscillator_mm | 20 | 12 | 37 s |
-| channel_stretch | 1 | 11 | 627 s (two sides) |
-| power | 1 | 4 | 238 s |
-| everything else | 68 | 7 | |
+| channel_small_mm | 20 | 53 | 175 s |
+| path_offset | 20 | 21 | 75 s |
+| channel_lock | 3 | 20 | 443 s (two sides) |
+| channel_small | 3 | 17 | 389 s (two sides) |
+| comparator_offset | 20 | 9 | 31 s |
+| oscillator_mm | 20 | 7 | 25 s |
+| channel_stretch | 1 | 5 | 322 s (two sides) |
+| power | 1 | 3 | 206 s |
+| everything else | 68 | 2 | |
 
-One 5 ms closed loop at tt with the extracted comparator (channel_lock, lower start side, revision
-6d05efc) took 279 s while seven other runs shared the machine. With the schematic comparator the
-same loop took 150 to 160 s (channel_small and channel_stretch at tt, revision 1c3a264, three runs
-at once). The review of the first cut measured 406 to 425 s for a whole side. The changes that cut it:
+The review of the first cut measured 406 to 425 s of CPU for one side of a channel bench, and 257
+CPU minutes for the whole run; revision c52a194, with the comparator extracted, took 240. The
+changes that cut it, in order:
 
-- The pre-runs that set the plant's divider hold the logic in reset, so the analog blocks see no
-  clock edges. A 0.85 ms pre-run takes about 10 s instead of about 50 s.
+- The pre-run that sets the plant's divider holds the logic in reset, so the analog blocks see no
+  clock edges. A 0.85 ms pre-run takes about a tenth of the closed loop.
 - The closed loops use device bypass, which cut the model evaluation time by about a third with
   the same time points, and set xtrtol back to 7, which cut the time points by a third.
-- The power bench runs on KLU.
 - path_offset uses device bypass and a ramp span of 1.75 mV instead of 2.5 mV at the same rate.
+- Device count. ngspice evaluates every transistor instance at every iteration, and an m group is
+  one instance. The charge pump's binary legs were written as 30 unit instances and are now eight m
+  groups; the comparator's three reference mirrors were drawn as 30 fingers, each an extracted
+  device, and are now three 8 um fingers each (110 extracted devices down to 89). A clean-clone run
+  of e04dafd with these alone took 185 CPU minutes.
+- KLU in the channel, path offset, oscillator and comparator offset decks: 19% less CPU time on a
+  1.2 ms closed loop at tt and 20% on a path offset sample, with the same time points and
+  iterations.
+- One pre-run in reset per start side instead of two, and a closed loop that checks its own J1 when
+  preset falls and starts again on a miss, at a cost of 0.87 ms instead of a whole 5 ms closed
+  loop (see Simulation notes). In the run of a957225, 3 of 34 sides needed a third start and the
+  rest started on target the first time.
 
-The extracted comparator has 110 devices where its schematic has 59, since every finger and dummy
-is its own device, and about 270 parasitic capacitors. It roughly doubled the cost of every closed
-loop and of path_offset. Drawing the reference mirrors as fewer, wider fingers is the next step;
-it was not done here.
-
+Measured and not adopted: looser vntol, abstol or reltol, chgtol, gear integration and a clock
+source without analog breakpoints did not lower the CPU time of a 1.2 ms closed loop (fewer time
+points came with more iterations); the closed loop takes about six Newton iterations a time point
+even with the logic held in reset.
 
 ## Using it
 
@@ -174,7 +184,7 @@ signoff/pending, which CI prints.
 
 - The closed-loop benches run the sequencer RTL in ngspice's d_cosim through Verilator (built by
   make with ngspice's vlnggen), not through Icarus. Icarus's library cannot start a second analysis in
-  one ngspice process, and every channel bench needs a DC sweep, two pre-runs and the closed loop per
+  one ngspice process, and every channel bench needs a DC sweep, a pre-run and the closed loop per
   start side. The RTL is also compiled by Icarus as a check. See doc/failures/cosim-restart.rst. d_cosim
   keeps the outputs of the previous run across a reset, so the bench-only wrapper takes a blank input
   that the benches hold high for the first microsecond of every run (doc/failures/cosim-preset-held.rst).
@@ -185,24 +195,29 @@ signoff/pending, which CI prints.
   (doc/failures/plant-knees.rst). With the divider's tap driving the multiplier's coupling
   capacitors, the channel_lock pre-runs of the .ci/run of c52a194 found J1 of 66 to 74 mV at full
   divider, about two thirds of the dither at u.
-- Each channel bench sets the plant's output divider from two pre-runs with the logic held in
-  reset and preset asserted, at the bench's own guess and at the proportional correction, and runs
-  the closed loop at the secant of the two. A secant whose slope lies outside half to four times J1
-  over the divider is replaced by the proportional step, because J1 over one period carries a few
-  percent of noise. The divider is not linear because
-  its tap resistance drives the multiplier's coupling capacitors. J1 is read over the last dither
-  period before 0.8475 ms, where preset falls in the closed loop. The closed loop then prints
-  u_start_mv and j1_start_mv from its own preset interval, and gives no err_mv unless J1 is within 3%
-  of its target. A closed loop that misses runs once more at the proportional divider from its own
-  J1, and a side that still misses fails the run, so a row never passes on one side alone. channel_lock also prints the divider of each side, which the project row
-  lock_divider holds at 0.9 or less. The window measurements live in benches/measure.py, which the
-  benches call and the tests cover.
+- Each channel bench sets the plant's output divider from one pre-run per start side, with the
+  logic held in reset and preset asserted, at the bench's own guess (near the typical answer), and
+  starts the closed loop at the proportional correction. The divider is not linear because its tap
+  resistance drives the multiplier's coupling capacitors, and the closed loop's own J1 differs from
+  the pre-run's by up to about 4% because its logic runs through the preset interval. So every
+  closed loop halts at 0.87 ms, just after preset falls (0.8475 ms), and reads its own J1 over the
+  last reference period before the fall. Within 3% of the target it resumes to 5.01 ms; otherwise
+  it starts again at the divider from its own J1 (proportional, then the secant of its last two
+  starts, replaced by the proportional step where its slope lies outside half to four times J1
+  over the divider), at most four times. A side that never starts on target fails the run, so a
+  row never passes on one side alone (doc/failures/closed-loop-start-j1.rst). The closed loop
+  prints u_start_mv and j1_start_mv from its own preset interval. channel_lock also prints the
+  divider of each side, which the project row lock_divider holds at 0.9 or less. The pre-run-only
+  deck j1_reach (crossed corners) keeps two pre-runs and the secant. The window measurements live
+  in benches/measure.py, which the benches call and the tests cover.
 - The closed-loop and power benches use reltol 3e-3, abstol 10 pA and 1 TOhm shunts. The closed loops
   add device bypass and put the truncation tolerance back to 7 (set xtrtol), which XSPICE lowers to 1
   once a circuit holds a code model. Over 1.6 ms of a closed loop at tt, the dither frequency and
   amplitude at u moved by under 0.5% with these settings, and a time step cap above 2 us moved the
-  mean of u by 16 mV, so the cap stays at 2 us. The power bench runs on KLU. Block benches keep the
-  default tolerances.
+  mean of u by 16 mV, so the cap stays at 2 us. The channel, power, path offset, oscillator and
+  comparator offset benches solve the matrix with KLU: on a 1.2 ms closed loop at tt it cut the CPU
+  time by 19% with the same time points and iterations, and on a path offset sample by 20%. Block
+  benches keep the default tolerances.
 - Every group of fingers written with m also sets the kit's mult parameter to the same count, so its
   mismatch is that of m separate fingers (doc/failures/mismatch-of-m-groups.rst).
 - The power bench runs the Yosys netlist of the sequencer in sky130_fd_sc_hd cells at transistor
