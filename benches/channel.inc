@@ -121,8 +121,9 @@ foreach side $side_words
 * J1 is read over the last dither period before 0.8475 ms, where preset falls in the closed loop
 * (rst_n rises at 30 us and preset holds for 16 decisions). In reset the logic is still, so a
 * pre-run costs about a tenth of the closed loop. It gives the first divider for the closed loop,
-* proportional from the deck's own guess. A pre-run-only deck takes a second pre-run at the secant,
-* since the divider is not linear: its tap impedance drives Cac.
+* proportional from the deck's own guess. A pre-run-only deck takes a second pre-run at that
+* divider and reports the secant of both, since the divider is not linear: its tap impedance
+* drives Cac.
   let ustart = $uopt_s + $side*0.25
   alterparam vstart = $&ustart
   alterparam running = 0

@@ -41,7 +41,7 @@ is 0.895 to 0.896 there, inside its 0.9.
 ## Results
 
 Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of revision
-a957225 (SIGNOFF OPEN, every failing item listed in signoff/pending). Every bench simulates the
+705efbb (SIGNOFF OPEN, every failing item listed in signoff/pending). Every bench simulates the
 comparator from its extracted layout (capacitance only) and every other block from its schematic;
 signoff's table calls every figure "schematic" because the configuration is of kind models. Rows
 held at every corner give the worst of tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low R and C) and
@@ -54,7 +54,7 @@ passed DRC in both decks, LVS, its decision row at every corner and its planted 
 | function_typical | at most 25 mV | 18.214 mV | tt | met on the schematic |
 | lock | at most 25 mV | 18.214 mV | tt | met on the schematic |
 | small_metric | at most 60 mV | 12.699 mV | tt | met on the schematic |
-| small_metric_mismatch | at most 60 mV | 19.033 mV | tt sample 7 | met on the schematic |
+| small_metric_mismatch | at most 60 mV | 18.937 mV | tt sample 8 | met on the schematic |
 | small_metric_3mv (stretch) | at most 60 mV | 19.115 mV | tt | met on the schematic (stretch) |
 | model_agreement | at most 25 % | none |  | not measured |
 | path_offset (comparator extracted) | at least -1.5, at most 1.5 mV | -0.77508 mV | tt, 3sigma of 20 samples | met on the schematic |
@@ -103,13 +103,22 @@ revision):
 
 ## Run time
 
-A whole `.ci/run` on a clean clone of revision a957225 took 142 minutes of CPU time (8,523 s user
-and 67 s system, /usr/bin/time) and 20.5 minutes of wall time on 8 cores, with no other work on the
-machine. On two cores the same work needs about 71 minutes of wall time, inside CI's 120 minutes.
-The longest single deck, channel_lock at ss_cold with both start sides, ran for 443 s.
+A whole `.ci/run` on a clean clone took, by /usr/bin/time on 8 cores with no other work on the
+machine:
 
-Where the time goes, from the run times of the same run (wall time of each run, eight at once; the
-sum is close to the CPU time, because each ngspice run holds one thread):
+| Revision | CPU (user + system) | Wall |
+|---|---|---|
+| a957225 | 142 min (8,523 s + 67 s) | 20.5 min |
+| 705efbb | 105 min (6,221 s + 57 s) | 15.3 min |
+
+The two revisions simulate the same circuits and decks, apart from the digits that the traces are
+written with, and gave the same figures but one; the difference in time is the host's: scratch
+runs of one 1.2 ms closed-loop deck took from 73 to 93 s of CPU on this machine. On two cores the larger
+figure comes to about 71 minutes of wall time (not run on two cores), inside CI's 120 minutes. The
+longest single deck, channel_lock at ss_cold with both start sides, ran for 443 s (a957225).
+
+Where the time goes, from the run times of the a957225 run (wall time of each run, eight at once;
+the sum is close to the CPU time, because each ngspice run holds one thread):
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
@@ -121,7 +130,7 @@ sum is close to the CPU time, because each ngspice run holds one thread):
 | oscillator_mm | 20 | 7 | 25 s |
 | channel_stretch | 1 | 5 | 322 s (two sides) |
 | power | 1 | 3 | 206 s |
-| everything else | 68 | 2 | |
+| the other benches | 44 | 2 | 36 s |
 
 The review of the first cut measured 406 to 425 s of CPU for one side of a channel bench, and 257
 CPU minutes for the whole run; revision c52a194, with the comparator extracted, took 240. The
@@ -145,10 +154,10 @@ changes that cut it, in order:
   loop (see Simulation notes). In the run of a957225, 3 of 34 sides needed a third start and the
   rest started on target the first time.
 
-Measured and not adopted: looser vntol, abstol or reltol, chgtol, gear integration and a clock
-source without analog breakpoints did not lower the CPU time of a 1.2 ms closed loop (fewer time
-points came with more iterations); the closed loop takes about six Newton iterations a time point
-even with the logic held in reset.
+Measured on a 1.2 ms closed loop at tt and not adopted: looser vntol, abstol or reltol, a larger
+chgtol, gear integration and a clock source without analog breakpoints each changed its CPU time
+by a few percent at most or raised it (where time points fell, iterations rose). The closed loop
+takes about six Newton iterations a time point, even with the logic held in reset.
 
 ## Using it
 
