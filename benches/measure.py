@@ -196,7 +196,8 @@ def start(path, target, vdd, divider, previous=None):
     """J1 of a closed loop halted after preset falls, whether it is on target, and the next divider.
 
     The closed loop's own J1 differs from the pre-run's at the same divider by up to about 4%,
-    because the running logic is still in the pre-run, so the closed loop checks its own start.
+    because the pre-run holds the logic in reset and the closed loop runs it through the preset
+    interval, so the closed loop checks its own start.
     """
     trace = read_trace(path, ["preset", "ref", "metric", "u"])
     j1, _ = start_harmonic(trace, vdd)

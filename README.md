@@ -110,9 +110,13 @@ machine:
 |---|---|---|
 | a957225 | 142 min (8,523 s + 67 s) | 20.5 min |
 | 705efbb | 105 min (6,221 s + 57 s) | 15.3 min |
+| 5fd6ce4 | 127 min (7,549 s + 64 s) | 18.6 min |
 
-The two revisions simulate the same circuits and decks, apart from the digits that the traces are
-written with, and gave the same figures but one; the difference in time is the host's: scratch
+Every run stayed under the 180 CPU minutes that CI allows for a two-core machine. Commits after
+5fd6ce4 change only documentation.
+
+The three revisions simulate the same circuits and decks, apart from the digits that a957225 wrote
+its traces with, and gave the same figures but one; the difference in time is the host's: scratch
 runs of one 1.2 ms closed-loop deck took from 73 to 93 s of CPU on this machine. On two cores the larger
 figure comes to about 71 minutes of wall time (not run on two cores), inside CI's 120 minutes. The
 longest single deck, channel_lock at ss_cold with both start sides, ran for 443 s (a957225).
@@ -144,8 +148,7 @@ changes that cut it, in order:
 - Device count. ngspice evaluates every transistor instance at every iteration, and an m group is
   one instance. The charge pump's binary legs were written as 30 unit instances and are now eight m
   groups; the comparator's three reference mirrors were drawn as 30 fingers, each an extracted
-  device, and are now three 8 um fingers each (110 extracted devices down to 89). A clean-clone run
-  of e04dafd with these alone took 185 CPU minutes.
+  device, and are now three 8 um fingers each (110 extracted devices down to 89).
 - KLU in the channel, path offset, oscillator and comparator offset decks: 19% less CPU time on a
   1.2 ms closed loop at tt and 20% on a path offset sample, with the same time points and
   iterations.
