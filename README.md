@@ -111,14 +111,15 @@ machine:
 | a957225 | 142 min (8,523 s + 67 s) | 20.5 min |
 | 705efbb | 105 min (6,221 s + 57 s) | 15.3 min |
 | 5fd6ce4 | 127 min (7,549 s + 64 s) | 18.6 min |
+| bcef615 | 165 min (9,833 s + 77 s) | 23.9 min |
 
-Every run stayed under the 180 CPU minutes that CI allows for a two-core machine. Commits after
-5fd6ce4 change only documentation.
+Every run stayed under the 180 CPU minutes that CI allows for a two-core machine, the last with
+only 8% to spare. Commits after bcef615 change only this page.
 
-The three revisions simulate the same circuits and decks, apart from the digits that a957225 wrote
+The four revisions simulate the same circuits and decks, apart from the digits that a957225 wrote
 its traces with, and gave the same figures but one; the difference in time is the host's: scratch
-runs of one 1.2 ms closed-loop deck took from 73 to 93 s of CPU on this machine. On two cores the larger
-figure comes to about 71 minutes of wall time (not run on two cores), inside CI's 120 minutes. The
+runs of one 1.2 ms closed-loop deck took from 73 to 93 s of CPU on this machine. On two cores the largest
+figure comes to about 83 minutes of wall time (not run on two cores), inside CI's 120 minutes. The
 longest single deck, channel_lock at ss_cold with both start sides, ran for 443 s (a957225).
 
 Where the time goes, from the run times of the a957225 run (wall time of each run, eight at once;
