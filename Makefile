@@ -6,7 +6,7 @@ KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid rtl gds layout_plot sim crossings offset-breakdown test clean
+.PHONY: all gmid rtl gds layout_plot sim crossings offset-breakdown model-records power-blocks flow datasheet test clean
 
 all: gmid rtl gds
 
@@ -73,6 +73,28 @@ offset-breakdown: rtl gds
 	    > build/offset_breakdown/$$block.log 2>&1; status=$$?; \
 	  cat build/offset_breakdown/$$block.log; test $$status = 0 || exit 1; \
 	done
+
+# MODEL RECORDS
+# Outside CI: lock time of the model against start offset, start J1 and gain code at each corner,
+# with parameters from the model bench's block runs at that corner.
+model-records: rtl gds
+	$(PYTHON) model/records.py --out doc/model_records.rst
+
+# POWER BY BLOCK
+# Outside CI: the power deck with every block on its own supply branch, at tt.
+power-blocks: rtl gds
+	signoff sim tools/power_blocks.toml power_blocks --corner tt
+
+# SEQUENCER LAYOUT
+# the stock OpenROAD flow by hand, as the sequencer_flow bench runs it
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+# DATASHEET
+# tables and plots from the last whole signoff run; RUN names the run in the tables
+RUN ?= the last signoff run in build/signoff/drawtune
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/drawtune --run "$(RUN)" --out doc
 
 # CHECKS
 test: all

@@ -118,8 +118,9 @@ set tail = ".txt"
 foreach side $side_words
 
 * PRE-RUN IN RESET
-* J1 is read over the last dither period before 0.8475 ms, where preset falls in the closed loop
-* (rst_n rises at 30 us and preset holds for 16 decisions). In reset the logic is still, so a
+* J1 is read over the last dither period before 0.8975 ms, where preset falls in the closed loop
+* (rst_n rises at 30 us, the logic leaves reset on the second clock edge after it, and preset holds
+* for 16 decisions). In reset the logic is still, so a
 * pre-run costs about a tenth of the closed loop. It gives the first divider for the closed loop,
 * proportional from the deck's own guess. A pre-run-only deck takes a second pre-run at that
 * divider and reports the secant of both, since the divider is not linear: its tap impedance
@@ -137,10 +138,11 @@ foreach side $side_words
   foreach pass $passes
     alterparam divider = $divider_s
     reset
-    tran 1u 0.85m 0 2u
+    tran 1u 0.9m 0 2u
+    let ref = v(xdut.ref)
     let metric = v(metric_p) - v(metric_n)
-    wrdata prerun_side$side$tail preset metric u
-    shell python3 $ROOT/benches/measure.py prerun prerun_side$side$tail $jtarget_s $vdd_s 0.8475e-3 $divider_s ratio_side$side$tail $previous_s
+    wrdata prerun_side$side$tail preset ref metric u
+    shell python3 $ROOT/benches/measure.py prerun prerun_side$side$tail $jtarget_s $vdd_s 0.8975e-3 $divider_s ratio_side$side$tail $previous_s
     if $shellstatus > 0
       echo "error: the pre-run measurement failed"
       quit 1
@@ -177,7 +179,7 @@ foreach side $side_words
 * through the preset interval. So each start halts just after preset falls and measures its own
 * J1. On target (within 3%) it resumes to 5.01 ms; otherwise it starts again at the divider from
 * its own J1 (proportional, then the secant of the last two starts), at most four times. A miss
-* costs 0.87 ms of the closed loop.
+* costs 0.92 ms of the closed loop.
   set previous_s = ""
   set started = 0
   foreach attempt 1 2 3 4
@@ -189,7 +191,7 @@ foreach side $side_words
     alterparam divider = $divider_s
     alterparam running = 1
     reset
-    stop when time > 0.87m
+    stop when time > 0.92m
     tran 1u 5.01m 0 2u
     delete all
     let ref = v(xdut.ref)

@@ -106,6 +106,14 @@ foreach code 0
   let atten_2f_db = 20 * log10(hlow / hhigh)
   echo "atten_2f_db = $&atten_2f_db"
 end
+
+* TRANSFER SWEEP FOR THE DATASHEET
+* The loop above leaves the nominal tune code set.
+ac dec 40 100 100k
+let lowpass_gain = mag((v(out_p) - v(out_n)) / (v(xmul.gate_p) - v(xmul.gate_n)))
+set wr_singlescale
+set wr_vecnames
+wrdata lowpass_ac.txt lowpass_gain
 .endc
 
 .end

@@ -4,7 +4,8 @@
 prerun: the first harmonic of the metric over the last dither period before a given time, and the
 divider ratio that scales it to the target. start: J1 of a closed loop halted just after preset
 falls, whether it is on target, and the divider for another start. closed: u_start_mv, j1_start_mv
-and err_mv.
+and err_mv. lock time: when u, averaged over a dither period, enters the band around the optimum
+for good.
 oscillator: frequency, start-up, dither at u with its harmonics, the peak of u before preset is
 released and the lag of every phase code. trips: the path
 offset from the decisions on a rising and a falling tone ramp.
@@ -218,6 +219,42 @@ def closed(path, target, vdd, optimum, end):
     if on_target(target, j1):
         result["err_mv"] = 1e3 * abs(u_end - optimum)
     return result
+
+
+# LOCK TIME
+
+def period_mean(time, values, period, points=200):
+    """Mean of values over the period before each point of a grid of period / points from time[0] + period."""
+    if period <= 0:
+        raise ValueError("the period must be positive")
+    if time[-1] - time[0] < period:
+        raise ValueError("the trace is shorter than one period")
+    step = period / points
+    grid = numpy.arange(time[0], time[-1] + 0.5 * step, step)
+    samples = numpy.interp(grid, time, values)
+    area = numpy.concatenate(([0.0], numpy.cumsum(0.5 * (samples[1:] + samples[:-1]) * step)))
+    return grid[points:], (area[points:] - area[:-points]) / period
+
+
+def lock_time(time, values, optimum, period, band=0.025):
+    """First time after which values, averaged over the period before, stay within band of optimum.
+
+    A trace whose average is outside the band at its end has no lock time.
+    """
+    grid, mean = period_mean(time, values, period)
+    outside = numpy.nonzero(numpy.abs(mean - optimum) > band)[0]
+    if len(outside) == 0:
+        return float(grid[0])
+    if outside[-1] == len(grid) - 1:
+        raise ValueError("u is not within the band at the end of the run")
+    return float(grid[outside[-1] + 1])
+
+
+def lock_time_error_pct(model, transistor):
+    """Difference of the model's lock time from the transistors', relative to the transistors'."""
+    if transistor <= 0 or model <= 0:
+        raise ValueError("lock times must be positive")
+    return 100 * abs(model - transistor) / transistor
 
 
 # OSCILLATOR

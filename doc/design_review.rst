@@ -149,3 +149,15 @@ table keeps the failing case, its severity, the fix and the bench or run that no
        .ci/run of a957225 took 142 CPU minutes and 20.5 minutes on 8 cores; its longest deck ran
        for 443 s.
      - /usr/bin/time on .ci/run on a clean clone, recorded in the README (Run time).
+   * - F8
+     - rst_n comes from outside with no relation to clk, and it cleared and released every register
+       of the sequencer directly. A release within a register's recovery window could leave the
+       slot pair and the preset counter one edge apart, so az and strobe would no longer follow the
+       slot table and the preset could end a decision early.
+     - major
+     - A two-register synchroniser asserts reset at once and releases it on the second rising edge
+       after rst_n rises. Preset now falls one decision period later (0.8975 ms), and the channel
+       decks read J1 and halt their start check at the new time.
+     - ``sequencer_bench`` (reset in mid-run, preset length) and ``sequencer_reset`` in Icarus,
+       ``sequencer_flow`` (timed through the synchroniser at both corners).
+

@@ -22,18 +22,30 @@ module sequencer (
 
     localparam int PRESET_PERIODS = 16;
 
+    // RESET SYNCHRONISER
+    // rst_n comes from outside with no relation to clk. It clears the logic at once and is
+    // released on the second rising edge after it rises, so no register leaves reset near an edge.
+    logic [1:0] reset_sync;
+    logic       rst_core_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign rst_core_n = reset_sync[1];
+
     // SLOT COUNTER
     // rise_phase toggles on every rising edge and fall_phase follows it on the falling edge, so
     // the pair counts the four half-clock slots in Gray code: S0 10, S1 11, S2 01, S3 00.
     logic rise_phase;
     logic fall_phase;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) rise_phase <= 1'b0;
+    always_ff @(posedge clk or negedge rst_core_n)
+        if (!rst_core_n) rise_phase <= 1'b0;
         else        rise_phase <= ~rise_phase;
 
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) fall_phase <= 1'b0;
+    always_ff @(negedge clk or negedge rst_core_n)
+        if (!rst_core_n) fall_phase <= 1'b0;
         else        fall_phase <= rise_phase;
 
     wire slot0 = rise_phase & ~fall_phase;
@@ -43,8 +55,8 @@ module sequencer (
     logic [4:0] periods;
     logic       released;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_core_n)
+        if (!rst_core_n) begin
             periods  <= '0;
             released <= 1'b0;
         end else if (!rise_phase && !released) begin
@@ -57,8 +69,8 @@ module sequencer (
     logic step_up;
     logic step_down;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_core_n)
+        if (!rst_core_n) begin
             step_up   <= 1'b0;
             step_down <= 1'b0;
         end else if (!rise_phase) begin
@@ -81,8 +93,8 @@ module sequencer (
         if (phase_inv) lag_index = (lag_index == 3'd4) ? 3'd1 : lag_index + 3'd3;
     end
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_core_n)
+        if (!rst_core_n) begin
             sel  <= 6'b000001;
             step <= 4'b0010;
             tune <= 4'b0001;

@@ -604,3 +604,63 @@ def test_start_with_half_a_previous_point_fails(tmp_path):
     start_trace(path, 0.05)
     with pytest.raises(SystemExit):
         measure.main(["start", str(path), "0.05", str(VDD), "0.8", str(tmp_path / "verdict.txt"), "0.7"])
+
+# LOCK TIME
+
+def settling_trace(tau=0.5e-3, offset=0.1, period=100e-6, amplitude=0.1, end=5e-3, optimum=0.9):
+    time = numpy.linspace(0, end, 50001)
+    u = optimum + offset * numpy.exp(-time / tau) + amplitude * numpy.sin(2 * math.pi * time / period)
+    return time, u
+
+
+def expected_lock(tau=0.5e-3, offset=0.1, period=100e-6, band=0.025):
+    # the mean over [t - T, t] of offset exp(-s / tau) equals band
+    share = offset * tau / period * (math.exp(period / tau) - 1)
+    return tau * math.log(share / band)
+
+
+@pytest.mark.parametrize("offset", [0.1, -0.1])
+def test_lock_time_of_a_known_settling(offset):
+    time, u = settling_trace(offset=offset)
+    result = measure.lock_time(time, u, 0.9, 100e-6)
+    assert result == pytest.approx(expected_lock(offset=abs(offset)), rel=0.01)
+
+
+def test_lock_time_follows_the_band():
+    time, u = settling_trace()
+    wide = measure.lock_time(time, u, 0.9, 100e-6, band=0.05)
+    assert wide == pytest.approx(expected_lock(band=0.05), rel=0.01)
+
+
+def test_lock_time_averages_out_the_dither():
+    # without the average, a 100 mV dither never stays inside 25 mV
+    time, u = settling_trace(amplitude=0.1)
+    assert measure.lock_time(time, u, 0.9, 100e-6) < 2e-3
+
+
+def test_lock_time_counts_a_late_excursion():
+    time, u = settling_trace()
+    late = (time > 3.0e-3) & (time < 3.2e-3)
+    u = u + numpy.where(late, 0.06, 0.0)
+    result = measure.lock_time(time, u, 0.9, 100e-6)
+    assert 3.2e-3 < result < 3.35e-3
+
+
+def test_no_lock_time_when_the_end_is_outside():
+    time, u = settling_trace()
+    u = u + numpy.where(time > 4.5e-3, 0.1, 0.0)
+    with pytest.raises(ValueError):
+        measure.lock_time(time, u, 0.9, 100e-6)
+
+
+def test_lock_time_of_a_short_trace_fails():
+    time = numpy.linspace(0, 50e-6, 11)
+    with pytest.raises(ValueError):
+        measure.lock_time(time, numpy.full(11, 0.9), 0.9, 100e-6)
+
+
+def test_lock_time_error_is_relative_to_the_transistors():
+    assert measure.lock_time_error_pct(3.0e-3, 2.5e-3) == pytest.approx(20.0)
+    assert measure.lock_time_error_pct(2.5e-3, 3.0e-3) == pytest.approx(100 * 0.5 / 3.0)
+    with pytest.raises(ValueError):
+        measure.lock_time_error_pct(3.0e-3, 0.0)

@@ -124,6 +124,21 @@ def test_gate_netlist_pins_follow_the_kit_order():
     assert "X_2_ clk y rst_n vss vss vdd vdd q sky130_fd_sc_hd__dfrtp_1" in lines
 
 
+def test_gate_netlist_ties_constant_pins_to_the_rails():
+    high = case("gates_small.v").replace(".D(_0_)", ".D(1'h1)")
+    assert "X_2_ clk vdd rst_n vss vss vdd vdd q sky130_fd_sc_hd__dfrtp_1" in gates_to_spice.to_spice(
+        high, KIT_ORDERS, "sample_gates").splitlines()
+    low = case("gates_small.v").replace(".D(_0_)", ".D(1'b0)")
+    assert "X_2_ clk vss rst_n vss vss vdd vdd q sky130_fd_sc_hd__dfrtp_1" in gates_to_spice.to_spice(
+        low, KIT_ORDERS, "sample_gates").splitlines()
+
+
+def test_gate_netlist_with_a_wide_constant_fails():
+    verilog = case("gates_small.v").replace(".D(_0_)", ".D(2'h1)")
+    with pytest.raises(ValueError):
+        gates_to_spice.to_spice(verilog, KIT_ORDERS, "sample_gates")
+
+
 def test_gate_netlist_joining_two_ports_fails():
     verilog = case("gates_small.v").replace("assign y = _0_;", "assign y = a;")
     with pytest.raises(ValueError):

@@ -29,6 +29,14 @@ def net_name(text):
     return base if index is None else f"{base}_{index}"
 
 
+def constant_net(text):
+    """The rail for a constant on a cell pin (1'h1 or 1'b0), or None."""
+    match = re.fullmatch(r"\s*1'[bh]([01])\s*", text)
+    if not match:
+        return None
+    return "vdd" if match.group(1) == "1" else "vss"
+
+
 class Aliases:
     def __init__(self):
         self.parent = {}
@@ -73,7 +81,7 @@ def parse(verilog):
     for cell, instance, pins in re.findall(r"(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", body, re.S):
         connections = {}
         for pin, net in re.findall(r"\.(\w+)\(([^()]*)\)", pins):
-            connections[pin] = net_name(net)
+            connections[pin] = constant_net(net) or net_name(net)
         cells.append((cell, instance.lstrip("\\").replace("$", "_"), connections))
     if not cells:
         raise ValueError("no kit cells in the netlist")

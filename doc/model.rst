@@ -1,0 +1,80 @@
+Real-number model
+=================
+
+The channel model (model/drawtune.sv) is a SystemVerilog description of the loop in real numbers,
+stepped every 100 ns, around the sequencer RTL itself. It runs in Icarus. Every block is one
+equation:
+
+- Dither. ``d(t) = A_d (sin θ + h2 sin 2θ + h3 sin 3θ)`` at u, with ``θ = 2π f_d t``. The dither
+  is put on hold, ahead of the buffer, larger by the buffer's roll-off and leading by its phase, so
+  that it arrives at u with the measured amplitude.
+- Reference. ``ref = sign(sin(θ - lag))``, with one lag for each one-hot ``sel`` index.
+- Plant. ``J = k J_dc(u)``, where ``J_dc`` is the bench plant's DC curve at divider 1, read as a
+  table, and k is the divider that gives the start J1. The plant's 10 MOhm and 10 pF load is
+  inside the buffer's settling.
+- Coupling. A first-order high-pass of time constant ``tau_coupling`` (Cac and its bias).
+- Multiplier. ``p = G ref v_coupled``, a gain and the squared reference.
+- Lowpass. ``H(s) = (b2 s² + b1 s + b0) / (s³ + a2 s² + a1 s + a0)`` with unit DC gain, in
+  controllable canonical state-space form, s in units of 2π 10 kHz times the tune code's scale.
+  The transistor filter limits near ±300 mV at its output, which the model leaves out.
+- Comparator. On the rising edge of strobe, ``dec = (y > V_res)``, where ``V_res`` is the
+  residual offset after auto-zero at the comparator's input.
+- Charge pump. During an up or down pulse, hold ramps by one step, ``s(h) = s0 + s1 (h - 0.9 V)``
+  for each direction, scaled by 0.5, 1, 2 or 4 for the gain code. While preset is asserted, hold
+  relaxes to vpreset with the 20 MOhm preset path's time constant, and before the start-up clamp
+  lets go it equals vpreset.
+- Buffer. ``u`` follows hold and the dither with one time constant ``tau_buffer``.
+
+Parameters
+----------
+
+The model bench (model/bench.py, the command bench ``model``) measures every parameter at the
+corner of its run, through the run's own models and netlists, and hands them to the model as
+plusargs of the same name.
+
+=====================  ==============================================================  ==========
+Parameter              Block run                                                       Deck
+=====================  ==============================================================  ==========
+f_d, A_d, h2, h3, lag  Channel in reset with preset asserted, last two whole dither      channel.inc
+                       periods before preset falls, at u
+J_dc(u)                Plant alone, DC sweep 0.3 to 1.5 V at divider 1                 plant.sp
+tau_coupling, G        AC of the multiplier and lowpass with the reference held high,  blocks.sp
+a0..a2, b0..b2         metric pins to pair gates and pair gates to filter output
+tau_buffer             AC of the buffer with the plant on u, phase at f_d              blocks.sp
+s0, s1 (up and down)   Charge pump with Cc's capacitance and the buffer, 25 up and     steps.sp
+                       25 down pulses from 250 mV below u_opt
+V_res                  Comparator offset bench, residual after auto-zero               comparator_offset.sp
+=====================  ==============================================================  ==========
+
+The lowpass transfer is fitted by linear least squares on ``N - H D`` (Levy), reweighted by the
+last denominator, from 20 Hz to 60 kHz. At tt the poles are at -1311 ± 3419j Hz and -2933 Hz
+and the zero pair at 17.1 kHz, with a largest deviation under 0.1% of the DC gain
+(``signoff sim signoff/drawtune.toml model``, schematic blocks and extracted comparator).
+
+Agreement
+---------
+
+Lock time is defined once, in benches/measure.py: the first time after which u, averaged over
+the dither period before it, stays within 25 mV of u_opt until the end of the run. The bench runs
+the transistor channel once from 250 mV below u_opt with J1 = 50 mV (the channel_lock deck with one
+start side), then the model from the same start, and prints ``lock_time_error_pct``, the
+difference of the two lock times relative to the transistors'.
+
+======== ================ =========== =====
+Corner   Transistors, ms  Model, ms   Error
+======== ================ =========== =====
+tt       2.929            3.038       3.7%
+ss_cold  2.803            2.855       1.9%
+ff_hot   3.851            3.687       4.3%
+======== ================ =========== =====
+
+These figures come from ``signoff sim signoff/drawtune.toml model`` on the schematic with the
+comparator extracted, made before the final sign-off run. The datasheet gives the figures of that
+run. A model run takes under a second. The bench takes 170 to 250 s of CPU at a corner, almost
+all of it in the transistor closed loop.
+
+Records
+-------
+
+``make model-records`` runs the block decks at each corner (tools/model_records.toml) and then
+the model alone from each start offset, start J1 and gain code. It writes doc/model_records.rst.
