@@ -73,8 +73,32 @@ comparator extracted, made before the final sign-off run. The datasheet gives th
 run. A model run takes under a second. The bench takes 170 to 250 s of CPU at a corner, almost
 all of it in the transistor closed loop.
 
+Planted fault
+-------------
+
+The planted circuit fault tests/faults/lowpass_zero_cap.patch draws the lowpass's floating
+capacitors ten times too large. dither_purity catches it at every corner (27.4, 30.6 and 20.7 dB
+at tt, ss_cold and ff_hot, against at least 40 dB, on a patched copy with
+``signoff sim signoff/drawtune.toml dither_purity``). It moves the model too: the block decks of
+the model bench on the same patched copy at tt (``--blocks-only``) fit the zero pair at 5.5 kHz
+instead of 17.1 kHz and the poles at -854 ± 2948j Hz and -2813 Hz.
+
 Records
 -------
 
 ``make model-records`` runs the block decks at each corner (tools/model_records.toml) and then
-the model alone from each start offset, start J1 and gain code. It writes doc/model_records.rst.
+the model alone from each start offset, start J1 and gain code, to 10 ms. It writes
+doc/model_records.rst, which was made on the revision that added it. These runs draw the comparator's input noise afresh for every decision
+from the .noise estimate of the static path (``v_noise``, fixed seed), which the transistor
+transient and the agreement run do not have.
+
+- Lock time grows by 0.8 to 0.9 ms for every 100 mV of start offset at tt and ss_cold, and by
+  1.2 ms at ff_hot, where the step is smaller and the dither slower. At ff_hot a start 400 mV off
+  locks only after 5 ms.
+- Lock time does not depend on the start J1 from 3 to 50 mV. The comparator takes only the sign
+  of the lowpass output, so while u slews the decisions are the same at any metric gain, and the
+  noise flips decisions only near u_opt. The error at 5 ms stays within 12 mV at every J1 and
+  shows no trend with it.
+- Only gain code 1 (5 mV a decision) is designed for. At 2.5 mV the slew takes about 5 ms at tt
+  and longer at ff_hot. At 10 and 20 mV the limit cycle, about 2.5 steps, leaves the 25 mV band
+  at tt and ss_cold. At ff_hot, where the step is about 4.2 mV at code 1, code 2 locks in 2.3 ms.

@@ -272,6 +272,8 @@ def block_parameters(folder, header, netlist, dither):
     })
     parameters["plant_scale"] = plant_divider(voltage, metric, u_opt - START_OFFSET, parameters["a_d"],
                                               parameters["h2"], parameters["h3"])
+    parameters["output_noise"] = output_noise
+
     # a decision flips at y = 2 G J1 / pi for a metric tone in phase with the reference
     noise_j1 = output_noise * math.pi / (2 * parameters["path_gain"])
     notes = [f"noise at the filter output {1e3 * output_noise:.3f} mV rms (.noise, static path, estimate), "

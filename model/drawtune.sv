@@ -44,6 +44,8 @@ module drawtune_model (
     real tune2        = 0.93;
     real tune3        = 1.12;
     real v_residual   = 0.0;        // comparator offset after auto-zero, at its input, V
+    real v_noise      = 0.0;        // rms noise at the comparator input, V; 0 as in a transient
+    integer seed      = 1;
     real step_up      = 5.0e-3;     // hold step a decision at gain code 1 and hold = 0.9 V, V
     real step_down    = 5.0e-3;
     real step_up_slope   = 0.0;     // change of those steps per volt of hold
@@ -102,6 +104,8 @@ module drawtune_model (
         if ($value$plusargs("tune2=%f", tune2)) ;
         if ($value$plusargs("tune3=%f", tune3)) ;
         if ($value$plusargs("v_residual=%f", v_residual)) ;
+        if ($value$plusargs("v_noise=%f", v_noise)) ;
+        if ($value$plusargs("seed=%d", seed)) ;
         if ($value$plusargs("step_up=%f", step_up)) ;
         if ($value$plusargs("step_down=%f", step_down)) ;
         if ($value$plusargs("step_up_slope=%f", step_up_slope)) ;
@@ -156,42 +160,42 @@ module drawtune_model (
     );
 
     // STATIC DECODES
-    real lag_deg;
-    real step_scale;
-    real tune_scale;
+    // A code that is not one-hot selects no tap, step leg or tune leg in the transistors, so the
+    // model gives no reference, no step and a frozen lowpass for it.
+    real  lag_deg;
+    logic tap_selected;
+    real  step_scale;
+    real  tune_scale;
 
     always @* begin
+        tap_selected = 1'b1;
         case (sel)
+            6'b000001: lag_deg = lag0;
             6'b000010: lag_deg = lag1;
             6'b000100: lag_deg = lag2;
             6'b001000: lag_deg = lag3;
             6'b010000: lag_deg = lag4;
             6'b100000: lag_deg = lag5;
-            default:   lag_deg = lag0;
+            default: begin
+                lag_deg = 0.0;
+                tap_selected = 1'b0;
+            end
         endcase
         case (step)
             4'b0001: step_scale = 0.5;
+            4'b0010: step_scale = 1.0;
             4'b0100: step_scale = 2.0;
             4'b1000: step_scale = 4.0;
-            default: step_scale = 1.0;
+            default: step_scale = 0.0;
         endcase
         case (tune)
+            4'b0001: tune_scale = 1.0;
             4'b0010: tune_scale = tune1;
             4'b0100: tune_scale = tune2;
             4'b1000: tune_scale = tune3;
-            default: tune_scale = 1.0;
+            default: tune_scale = 0.0;
         endcase
     end
-
-    // A decode that is not one-hot selects no tap, step or tune leg in the transistors, which
-    // the lag and scale above would hide, so the model reports it.
-    function automatic logic one_hot(input logic [5:0] code);
-        return code != 6'd0 && (code & (code - 6'd1)) == 6'd0;
-    endfunction
-
-    always @(posedge clk)
-        if (rst_n === 1'b1 && !(one_hot(sel) && one_hot({2'b00, step}) && one_hot({2'b00, tune})))
-            $error("decode not one-hot: sel %b step %b tune %b", sel, step, tune);
 
     // ANALOG STATE
     real t = 0.0;
@@ -233,7 +237,7 @@ module drawtune_model (
         hold_dither = a_d * $sqrt(1.0 + (omega * tau_buffer) ** 2)
                     * ($sin(phase + buffer_phase) + h2 * $sin(2.0 * (phase + buffer_phase))
                        + h3 * $sin(3.0 * (phase + buffer_phase)));
-        ref_square = $sin(phase - lag_deg * PI / 180.0) >= 0.0;
+        ref_square = tap_selected && $sin(phase - lag_deg * PI / 180.0) >= 0.0;
 
         // CHARGE PUMP AND PRESET
         if (t < clamp_time)
@@ -268,8 +272,14 @@ module drawtune_model (
     end
 
     // COMPARATOR
-    // The latch resolves as strobe rises and its static output holds the decision.
-    always @(posedge strobe)
-        dec <= gradient > v_residual;
+    // The latch resolves as strobe rises and its static output holds the decision. The noise is
+    // drawn afresh for every decision, because the lowpass output decorrelates within about one
+    // decision period.
+    real noise_sample;
+
+    always @(posedge strobe) begin
+        noise_sample = v_noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        dec <= gradient + noise_sample > v_residual;
+    end
 
 endmodule

@@ -320,17 +320,17 @@ def test_reference_period_ignores_a_glitch():
     assert datasheet.reference_period(time, reference) == pytest.approx(100e-6, rel=1e-3)
 
 
-def test_period_average_removes_the_dither():
+def test_period_mean_removes_the_dither():
     time = numpy.sort(numpy.random.default_rng(1).uniform(0, 1e-3, 5000))
     values = 0.9 + 0.1 * numpy.sin(2 * math.pi * time / 100e-6) + 0.02 * numpy.sin(4 * math.pi * time / 100e-6)
-    grid, mean = datasheet.period_average(time, values, 100e-6)
+    grid, mean = datasheet.measure.period_mean(time, values, 100e-6)
     assert grid[0] == pytest.approx(time[0] + 100e-6)
     assert numpy.max(numpy.abs(mean - 0.9)) < 1e-4
 
 
-def test_period_average_trails_its_point():
+def test_period_mean_trails_its_point():
     time = numpy.linspace(0, 1e-3, 1001)
-    grid, mean = datasheet.period_average(time, 2.0 * time, 100e-6)
+    grid, mean = datasheet.measure.period_mean(time, 2.0 * time, 100e-6)
     # the mean of a ramp over the period before t is the ramp at t minus half a period
     assert numpy.allclose(mean, 2.0 * (grid - 50e-6), rtol=0, atol=1e-9)
 

@@ -502,20 +502,6 @@ def reference_period(time, reference):
     return float(numpy.median(numpy.diff(edges)))
 
 
-def period_average(time, values, period, points=200):
-    """Mean of values over the period before each point of a grid of period / points steps.
-
-    The window trails the point, as the closed-loop figure averages u over the period before 5 ms.
-    """
-    if period <= 0 or time[-1] - time[0] < period:
-        raise ValueError("the trace is shorter than one period")
-    step = period / points
-    grid = time[0] + step * numpy.arange(int((time[-1] - time[0]) / step) + 1)
-    samples = numpy.interp(grid, time, values)
-    area = numpy.concatenate(([0.0], numpy.cumsum(0.5 * (samples[1:] + samples[:-1]) * step)))
-    return grid[points:], (area[points:] - area[:-points]) / period
-
-
 def harmonic_spectrum(time, values, start, stop, periods, points=64):
     """Harmonic order and amplitude of every bin of values over whole periods from start to stop.
 
@@ -608,7 +594,7 @@ def plot_lock(run, corners, rows, path):
             trace = measure.read_trace(folder / f"closed_side{side}.txt", ["ref", "u"])
             time = trace["time"]
             period = reference_period(time, trace["ref"])
-            grid, mean = period_average(time, trace["u"], period)
+            grid, mean = measure.period_mean(time, trace["u"], period)
             axis.plot(1e3 * (time - RAMP_END), trace["u"], color=shade, linewidth=0.4, alpha=0.3)
             axis.plot(1e3 * (grid - RAMP_END), mean, color=shade, linewidth=1.2, label=f"{name} start")
         label = f"{corner}, u_opt = {1e3 * optimum:.0f} mV, band +-{1e3 * band:g} mV"

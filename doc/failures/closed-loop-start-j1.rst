@@ -13,7 +13,7 @@ interval. The closed loop's J1 at a given divider differs from the pre-run's by 
 more than the 3% within which a closed loop judges its error. A second 5 ms closed loop at a
 proportional divider could miss again, and each such miss cost a whole closed loop.
 
-Fix: the closed loop halts just after preset falls (0.87 ms, `stop when`), measures its own J1
+Fix: the closed loop halts just after preset falls (0.87 ms, `stop when`; 0.92 ms since the reset synchroniser moved preset's fall to 0.8975 ms), measures its own J1
 (measure.py start), and resumes to 5.01 ms only when that J1 is within 3%. Otherwise it starts
 again at the divider from its own J1 (proportional, then the guarded secant of its last two
 starts), at most four times. The start is the same data that the closed-loop measurement later

@@ -1,0 +1,152 @@
+drawtune datasheet
+==================
+
+drawtune is one channel of a dither extremum-seeking controller on SKY130 (sky130_fd_pr, 1.8 V
+devices). It trims an actuator voltage u to the maximum of a photodiode metric J and locks within
+5 ms on 1.93 uW.
+
+A sinusoidal dither near 10 kHz rides on u. The metric's return is AC-coupled into a chopped
+Gilbert multiplier, whose reference is a squared copy of one of the ring's phases, and a
+third-order elliptic gm-C lowpass turns the product into a gradient estimate. An auto-zeroed
+comparator takes its sign once every 50 us, and the sequencer steps a current-steering charge pump
+on the hold node by that sign in the next slot. A two-stage Miller buffer drives u from the hold
+node. Every block runs in weak inversion from one 100 nA bench reference. After reset the hold
+node is preset to vpreset through 20 MOhm for 16 decision periods, while the ring starts.
+
+Pins
+----
+
+==================== ============= =================================================================
+Pin                  Kind          Use
+==================== ============= =================================================================
+vdd, vss             supply        1.62 to 1.98 V
+iref                 analog in     100 nA from the bench, sunk into the bias cell
+clk                  digital in    40 kHz, 50% duty
+rst_n                digital in    asynchronous; low clears the logic and holds preset
+metric_p, metric_n   analog in     differential metric, any DC level from 0.2 to 1.5 V
+vpreset              analog in     static preset level of the hold node
+phase_sel[1:0]       digital in    reference phase 0, 120 or 240 degrees (code 3 is 0 degrees)
+phase_inv            digital in    adds 180 degrees to the reference
+gain[1:0]            digital in    2.5, 5, 10 or 20 mV a decision (code 1, 5 mV, is nominal)
+lpf_tune[1:0]        digital in    lowpass bias scale 1.00, 1.08, 0.93 or 1.12 (code 0 is nominal)
+u                    analog out    control voltage, 0.55 to 1.25 V into 10 pF and 10 MOhm
+==================== ============= =================================================================
+
+The slot table, reset and the decodes are in the sequencer notes (doc/sequencer.rst).
+
+Rows
+----
+
+Every binding row of the specification and every project row is in the table below, at each of
+the three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low R and C) and ff_hot (1.98 V, 70 C,
+high R and C). Each figure comes from the whole signoff run named in the table's first line. The
+comparator is simulated from its extracted layout (capacitance only) in every bench, and every
+other block from its schematic. signoff's netlist column says "schematic" for every transistor
+row, because the configuration is of kind models. model_agreement compares the model with those
+same transistor netlists.
+
+.. include:: datasheet_rows.rst
+
+Lock
+----
+
+.. image:: lock_corners.png
+
+u locks from 250 mV below and above u_opt at every corner. Lock time, as benches/measure.py
+defines it (u averaged over a dither period stays within 25 mV of u_opt until the end), is 2.8 to
+3.9 ms from the lower side on transistors, and the model agrees within 4.3% (doc/model.rst). The
+model's records (doc/model_records.rst) give lock time against start offset, start J1 and gain
+code. Only at ff_hot does a start 400 mV off take longer than 5 ms at 5 mV a decision.
+
+Dither
+------
+
+The dither amplitude is set open loop, with no amplitude control. Each ring stage is a pfet pair
+on 48 MOhm poly loads whose tail is partly the VGS of an lvt diode across poly, so the swing
+follows the loads and the thresholds together. A follower copies the third stage onto Cc (4.6 pF),
+which takes 0.94 of the 4.9 pF on the hold node. The buffer passes it to u with a time constant of
+2.8 to 4.0 us (the model bench's fit).
+
+======== ========= ======== ======== =========
+Corner   f_d, kHz  A_d, mV  H2, %    H3, %
+======== ========= ======== ======== =========
+tt       9.30      102.8    1.53     7.14
+ss_cold  12.38     101.7    1.64     6.51
+ff_hot   7.15      101.8    1.48     7.10
+======== ========= ======== ======== =========
+
+A_d, H2 and H3 are the first harmonic at u with preset asserted, and the second and third relative
+to it, over whole dither periods (oscillator bench). The third harmonic is the ring's own
+limiting; a second harmonic moves the lock point and is held under 5%. At the crossed corner ff,
+70 C with res and cap low the dither falls to 86 to 87 mV (doc/crossings.rst), under the
+project's 88 mV. That is open in signoff/pending.
+
+.. image:: dither_spectrum.png
+
+Gradient path
+-------------
+
+.. image:: lowpass_response.png
+
+The lowpass keeps at least 54 dB of attenuation at 2 f_d at every corner with nominal tune, and at
+least 45.7 dB over every tune code. The path offset, referred to the metric's first harmonic, is
+-0.10 mV mean with a sigma of 0.23 mV over the 20 mismatch samples at tt.
+
+.. image:: path_offset_histogram.png
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so no row includes
+noise. The model bench estimates it from .noise on the static path (multiplier and lowpass with
+the reference held high, 10 Hz to 100 kHz): 4.0 mV rms at the lowpass output at tt, 4.1 mV at
+ss_cold and 2.4 mV at ff_hot. Referred to the metric's first harmonic through the chopped path gain
+this is 0.18 mV rms at every corner, under 2% of the small-metric case's 10 mV. It is an estimate:
+chopping folds noise around f_d and its harmonics, which a static analysis does not show, and the
+comparator's own noise is not in it.
+
+Power
+-----
+
+1.93 uW at 1.8 V, 27 C and tt with u near 0.9 V, the buffer's load current, the bias mirrors and
+the sequencer included, and the plant and the bench reference excluded. By block (doc/power_blocks.rst,
+``make power-blocks``, a run separate from the sign-off run):
+
+================================== ========== ========
+Block                              Current nA Power uW
+================================== ========== ========
+oscillator, phase switch, squarer  316.4      0.569
+multiplier and its coupling bias   118.5      0.213
+lowpass                            21.1       0.038
+comparator                         131.5      0.237
+charge pump                        22.0       0.040
+buffer, with the plant's load      429.4      0.773
+kit buffers on the logic outputs   6.2        0.011
+sequencer                          23.8       0.043
+Total                              1069       1.924
+================================== ========== ========
+
+Layout
+------
+
+.. image:: comparator_layout.png
+
+The comparator, with its switches and hold capacitors, is drawn by layout/comparator.py with a
+common-centroid input pair. It passes DRC in KLayout and Magic and LVS, and every bench simulates
+its extraction. The sequencer goes through the stock OpenROAD flow for sky130hd: after routing its
+setup slack is 1248 ns and its hold slack 0.096 ns at the slow and fast corners with a 5% derate,
+with no routing or antenna violation.
+
+Not checked
+-----------
+
+- Noise in any transient figure (see Noise).
+- The crossed corners of process, supply, temperature and poly and MIM spread only by
+  ``make crossings``, outside CI, and the channel decks not at all there.
+- The blocks other than the comparator are not drawn, so only the comparator's figures include
+  layout parasitics. The sequencer's layout is not checked by LVS (the flow's ``make lvs`` fails as
+  installed).
+- The start-up clamp after a short supply dip, which can let go early.
+- Mismatch in the model: the model bench runs at the three corners without mismatch.
+- The comparator's -1.59 mV residual offset on its schematic without mismatch is not explained.
+  The extracted comparator shows 0.05 to 0.70 mV at the three corners.
