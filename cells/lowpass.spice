@@ -74,9 +74,12 @@ XOS shift_out shift_out vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.122 
 XC1 in_p in_n sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 XCL lc_p lc_n sky130_fd_pr__cap_mim_m3_1 w=24.0 l=24.0
 XC3 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-* floating capacitor across the inductor, zero near 2 f_d
-XC2P in_p out_p sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-XC2N in_n out_n sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+* Floating capacitor across the inductor, zero near 2 f_d. At 3 x 3 um the notch lies between
+* 2 f_d of the slow-dither and the fast-dither corners, which keeps every tune code above 42 dB
+* at 2 f_d over the locked and the crossed corners. At 3.3 um it fell to 39.4 dB at ff, 70 C,
+* 1.62 V with the poly and MIM low.
+XC2P in_p out_p sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+XC2N in_n out_n sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 
 * WIRE ESTIMATES
 * ladder nodes run between the five cells, about 100 um each

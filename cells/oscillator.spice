@@ -16,8 +16,9 @@ XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=6 mult=6 ad=0.58 as=0.
 * current does not. Half of each tail is therefore made VGS/Rsense, with an lvt diode whose
 * VGS falls by as much as the poly rises, so the swing holds within a few percent.
 XMA sense ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Rsense is 70 MOhm of the load poly and takes 4.7 of the 10 nA at tt
-XRS sense vss vss sky130_fd_pr__res_xhigh_po_0p35 l=9550
+* Rsense is 64 MOhm of the load poly and takes about 5 of the 10 nA at tt. At 70 MOhm the dither
+* at u fell to 86 mV at ff, 70 C with the poly low, where the swing needs the larger poly share.
+XRS sense vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8600
 * the rest runs in the diode, weak inversion at 3 nA a finger of 2 x 8 um
 XMS sense sense vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -160,4 +160,14 @@ table keeps the failing case, its severity, the fix and the bench or run that no
        decks read J1 and halt their start check at the new time.
      - ``sequencer_bench`` (reset in mid-run, preset length) and ``sequencer_reset`` in Icarus,
        ``sequencer_flow`` (timed through the synchroniser at both corners).
+   * - F9
+     - At ff, 70 C with the poly and MIM low, outside the locked corners, the dither at u fell to
+       86 mV (1.62 V) and 87 mV (1.98 V), under the 88 mV that J1 = 50 mV needs with the divider at
+       0.9, and one lpf_tune code kept 39.5 dB at 2 f_d.
+     - minor
+     - Rsense of the ring's swing reference went from 70 to 64 MOhm, so more of each tail follows the
+       poly, and the lowpass's floating capacitors from 3.3 to 3.0 um, which lifts the notch
+       between the slow-dither and fast-dither corners (doc/failures/crossed-corner-dither-and-notch.rst).
+     - ``make crossings`` (doc/crossings.rst), and the oscillator and lowpass_tune rows at the
+       locked corners.
 

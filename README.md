@@ -27,16 +27,13 @@ unity-gain buffer drives u. Every analog block runs in weak inversion from one 1
 
 The ring has no amplitude loop. Each of its three stages is a pfet pair on 48 MOhm poly loads, so it
 swings its tail current times its load. About half of each tail is the VGS of an lvt diode across
-70 MOhm of the same poly, which makes the swing follow the poly and the thresholds less than a
+64 MOhm of the same poly, which makes the swing follow the poly and the thresholds less than a
 fixed tail would, and the ring's bias units are 2 x 8 um so that the three tails match. A pfet
 follower copies the third stage's output onto Cc, which takes 0.94 of the 4.9 pF on the hold node.
 The specification asks for an oscillator with amplitude control. This bias sets the amplitude open
-loop and does not regulate it. The figures below (dither_amplitude, its mismatch row and the two
-harmonic rows) give the dither at u as it comes out, and doc/crossings.rst gives it at the crossed
-corners (make crossings on revision a957225; path_offset at ff, 70 C, 1.98 V run again after its
-trace was written at 15 digits). At ff, 70 C with res and cap low the dither falls to 86 to 87 mV,
-under the project's 88 mV, which is listed in signoff/pending; the plant divider for J1 = 50 mV
-is 0.895 to 0.896 there, inside its 0.9.
+loop and does not regulate it. The datasheet gives the dither at u and its second and third
+harmonics at each corner, and doc/crossings.rst gives it at the crossed corners of process,
+supply, temperature and poly and MIM spread, where it stays above the project's 88 mV.
 
 ## Results
 
