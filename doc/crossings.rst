@@ -53,74 +53,74 @@ ss_cold_rc_high (ss, 0 C, 1.62 V, res and cap high)
      - Command
    * - frequency
      - 6.5 to 13.5 kHz
-     - 7.322
-     - 7.322
+     - 7.374
+     - 7.374
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - frequency_margin
      - 6.83 to 12.83 kHz
-     - 7.322
-     - 7.322
+     - 7.374
+     - 7.374
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - oscillator_startup
      - at most 1 ms
-     - 0.4444
-     - 0.4444
+     - 0.4391
+     - 0.4391
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - dither_amplitude
      - at least 88 mV
-     - 115.2
-     - 115.2
+     - 122
+     - 122
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - reference_phase
      - at most 20 deg
-     - 10.71
-     - 9.309, 10.19, 9.908, 10.71, 9.541, 10.42, 0.9462, 2.153, 1.337, 1.292, 1.698, 1.737
+     - 11.6
+     - 11, 11.59, 8.545, 10.52, 9.406, 10.66, 1.817, 2.296, 0.4473, 0.3643, 1.006, 0.6363
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - dither_second_harmonic
      - at most 5 %
-     - 1.336
-     - 1.336
+     - 1.31
+     - 1.31
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - power_up_excursion
      - at most 300 mV
-     - 165.2
-     - 165.1
+     - 181.6
+     - 181.6
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_rc_high -j 1 --out build/crossings/oscillator/ss_cold_rc_high``
    * - j1_reach
      - at least 55.6 mV
-     - 81.14
-     - 81.14, 90.54
+     - 84.55
+     - 84.55, 91.65
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ss_cold_rc_high -j 1 --out build/crossings/j1_reach/ss_cold_rc_high``
    * - j1_reach_divider
      - at most 0.9
-     - 0.6129
-     - 0.6129, 0.5643
+     - 0.5888
+     - 0.5888, 0.5518
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ss_cold_rc_high -j 1 --out build/crossings/j1_reach/ss_cold_rc_high``
    * - dither_purity
      - at least 40 dB
-     - 65.11
-     - 65.12
+     - 61.59
+     - 61.59
      - met
      - ``signoff sim tools/crossings.toml dither_purity --corner ss_cold_rc_high -j 1 --out build/crossings/dither_purity/ss_cold_rc_high``
    * - lowpass_tune_purity
      - at least 40 dB
-     - 56.82
-     - 65.12, 63.45, 56.82, 57
+     - 50.87
+     - 61.59, 53.63, 75.57, 50.87
      - met
      - ``signoff sim tools/crossings.toml lowpass_tune --corner ss_cold_rc_high -j 1 --out build/crossings/lowpass_tune/ss_cold_rc_high``
    * - multiplier_offset_nominal
      - none, reported
-     - 4.789e-08
-     - 4.789e-08
+     - 5.306e-08
+     - 5.306e-08
      - reported
      - ``signoff sim tools/crossings.toml multiplier_offset --corner ss_cold_rc_high -j 1 --out build/crossings/multiplier_offset/ss_cold_rc_high --samples 0``
    * - comparator_offset_raw_nominal
@@ -137,8 +137,8 @@ ss_cold_rc_high (ss, 0 C, 1.62 V, res and cap high)
      - ``signoff sim tools/crossings.toml comparator_offset --corner ss_cold_rc_high -j 1 --out build/crossings/comparator_offset/ss_cold_rc_high --samples 0``
    * - path_offset_nominal
      - -1.5 to 1.5 mV
-     - -0.03125
-     - -0.03125
+     - -0.0625
+     - -0.0625
      - met
      - ``signoff sim tools/crossings.toml path_offset --corner ss_cold_rc_high -j 1 --out build/crossings/path_offset/ss_cold_rc_high --samples 0``
    * - buffer_stability
@@ -149,8 +149,8 @@ ss_cold_rc_high (ss, 0 C, 1.62 V, res and cap high)
      - ``signoff sim tools/crossings.toml buffer_stability --corner ss_cold_rc_high -j 1 --out build/crossings/buffer_stability/ss_cold_rc_high``
    * - power
      - at most 4 uW
-     - 1.734
-     - 1.734
+     - 1.659
+     - 1.659
      - met
      - ``signoff sim tools/crossings.toml power --corner ss_cold_rc_high -j 1 --out build/crossings/power/ss_cold_rc_high``
    * - function_typical
@@ -198,74 +198,74 @@ ss_cold_vdd_high (ss, 0 C, 1.98 V, res and cap typical)
      - Command
    * - frequency
      - 6.5 to 13.5 kHz
-     - 9.441
-     - 9.441
+     - 9.527
+     - 9.527
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - frequency_margin
      - 6.83 to 12.83 kHz
-     - 9.441
-     - 9.441
+     - 9.527
+     - 9.527
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - oscillator_startup
      - at most 1 ms
-     - 0.4766
-     - 0.4766
+     - 0.4723
+     - 0.4723
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - dither_amplitude
      - at least 88 mV
-     - 109.8
-     - 109.8
+     - 116.5
+     - 116.5
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - reference_phase
      - at most 20 deg
-     - 12.75
-     - 7.606, 10.73, 10.79, 10.9, 11.22, 12.75, 0.0675, 2.103, 1.937, 3.333, 1.341, 2.231
+     - 12.4
+     - 7.796, 10.99, 7.138, 7.189, 9.884, 12.4, 1.722, 1.139, 2.108, 0.6277, 1.524, 1.363
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - dither_second_harmonic
      - at most 5 %
-     - 1.546
-     - 1.546
+     - 1.521
+     - 1.521
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - power_up_excursion
      - at most 300 mV
-     - 172.3
-     - 172.3
+     - 174.4
+     - 174.4
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ss_cold_vdd_high -j 1 --out build/crossings/oscillator/ss_cold_vdd_high``
    * - j1_reach
      - at least 55.6 mV
-     - 74.99
-     - 74.99, 79.97
+     - 77.94
+     - 77.94, 82.92
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ss_cold_vdd_high -j 1 --out build/crossings/j1_reach/ss_cold_vdd_high``
    * - j1_reach_divider
      - at most 0.9
-     - 0.6759
-     - 0.6759, 0.6394
+     - 0.6414
+     - 0.6414, 0.5855
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ss_cold_vdd_high -j 1 --out build/crossings/j1_reach/ss_cold_vdd_high``
    * - dither_purity
      - at least 40 dB
-     - 64.41
-     - 64.4
+     - 66.22
+     - 66.22
      - met
      - ``signoff sim tools/crossings.toml dither_purity --corner ss_cold_vdd_high -j 1 --out build/crossings/dither_purity/ss_cold_vdd_high``
    * - lowpass_tune_purity
      - at least 40 dB
-     - 57.72
-     - 64.4, 68.52, 57.72, 60.27
+     - 53.55
+     - 66.22, 56.61, 71.25, 53.55
      - met
      - ``signoff sim tools/crossings.toml lowpass_tune --corner ss_cold_vdd_high -j 1 --out build/crossings/lowpass_tune/ss_cold_vdd_high``
    * - multiplier_offset_nominal
      - none, reported
-     - -4.462e-08
-     - -4.462e-08
+     - -3.928e-08
+     - -3.928e-08
      - reported
      - ``signoff sim tools/crossings.toml multiplier_offset --corner ss_cold_vdd_high -j 1 --out build/crossings/multiplier_offset/ss_cold_vdd_high --samples 0``
    * - comparator_offset_raw_nominal
@@ -282,8 +282,8 @@ ss_cold_vdd_high (ss, 0 C, 1.98 V, res and cap typical)
      - ``signoff sim tools/crossings.toml comparator_offset --corner ss_cold_vdd_high -j 1 --out build/crossings/comparator_offset/ss_cold_vdd_high --samples 0``
    * - path_offset_nominal
      - -1.5 to 1.5 mV
-     - -0.09375
-     - -0.09375
+     - -0.0625
+     - -0.0625
      - met
      - ``signoff sim tools/crossings.toml path_offset --corner ss_cold_vdd_high -j 1 --out build/crossings/path_offset/ss_cold_vdd_high --samples 0``
    * - buffer_stability
@@ -294,8 +294,8 @@ ss_cold_vdd_high (ss, 0 C, 1.98 V, res and cap typical)
      - ``signoff sim tools/crossings.toml buffer_stability --corner ss_cold_vdd_high -j 1 --out build/crossings/buffer_stability/ss_cold_vdd_high``
    * - power
      - at most 4 uW
-     - 2.201
-     - 2.201
+     - 2.202
+     - 2.202
      - met
      - ``signoff sim tools/crossings.toml power --corner ss_cold_vdd_high -j 1 --out build/crossings/power/ss_cold_vdd_high``
    * - function_typical
@@ -343,74 +343,74 @@ ff_hot_vdd_low (ff, 70 C, 1.62 V, res and cap low)
      - Command
    * - frequency
      - 6.5 to 13.5 kHz
-     - 11.87
-     - 11.87
+     - 11.98
+     - 11.98
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_vdd_low -j 1 --out build/crossings/oscillator/ff_hot_vdd_low``
    * - frequency_margin
      - 6.83 to 12.83 kHz
-     - 11.87
-     - 11.87
+     - 11.98
+     - 11.98
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_vdd_low -j 1 --out build/crossings/oscillator/ff_hot_vdd_low``
    * - oscillator_startup
      - at most 1 ms
-     - 0.3028
-     - 0.3028
+     - 0.2997
+     - 0.2997
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_vdd_low -j 1 --out build/crossings/oscillator/ff_hot_vdd_low``
    * - dither_amplitude
      - at least 88 mV
-     - 85.89
-     - 85.89
-     - missed
+     - 90.66
+     - 90.66
+     - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_vdd_low -j 1 --out build/crossings/oscillator/ff_hot_vdd_low``
    * - reference_phase
      - at most 20 deg
-     - 12.56
-     - 11.73, 12.56, 7.949, 8.701, 9.815, 8.341, 2.955, 1.432, 0.6386, 2.571, 2.155, 2.49
+     - 12.57
+     - 7.685, 5.998, 10.3, 10.31, 12.57, 10.97, 0.5907, 1.433, 2.191, 1.472, 2.204, 3.866
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_vdd_low -j 1 --out build/crossings/oscillator/ff_hot_vdd_low``
    * - dither_second_harmonic
      - at most 5 %
-     - 1.661
-     - 1.661
+     - 1.627
+     - 1.627
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_vdd_low -j 1 --out build/crossings/oscillator/ff_hot_vdd_low``
    * - power_up_excursion
      - at most 300 mV
-     - 114.8
-     - 114.8
+     - 124.1
+     - 124.1
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_vdd_low -j 1 --out build/crossings/oscillator/ff_hot_vdd_low``
    * - j1_reach
      - at least 55.6 mV
-     - 56.83
-     - 56.83, 59.63
+     - 60.28
+     - 60.28, 61.84
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ff_hot_vdd_low -j 1 --out build/crossings/j1_reach/ff_hot_vdd_low``
    * - j1_reach_divider
      - at most 0.9
-     - 0.8961
-     - 0.8961, 0.878
+     - 0.8627
+     - 0.8627, 0.8365
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ff_hot_vdd_low -j 1 --out build/crossings/j1_reach/ff_hot_vdd_low``
    * - dither_purity
      - at least 40 dB
-     - 40.86
-     - 40.86
+     - 45.01
+     - 45.01
      - met
      - ``signoff sim tools/crossings.toml dither_purity --corner ff_hot_vdd_low -j 1 --out build/crossings/dither_purity/ff_hot_vdd_low``
    * - lowpass_tune_purity
      - at least 40 dB
-     - 39.5
-     - 40.86, 42.82, 39.5, 44.19
-     - missed
+     - 42.96
+     - 45.01, 48.34, 42.96, 51.07
+     - met
      - ``signoff sim tools/crossings.toml lowpass_tune --corner ff_hot_vdd_low -j 1 --out build/crossings/lowpass_tune/ff_hot_vdd_low``
    * - multiplier_offset_nominal
      - none, reported
-     - 3.099e-08
-     - 3.099e-08
+     - 4.711e-08
+     - 4.711e-08
      - reported
      - ``signoff sim tools/crossings.toml multiplier_offset --corner ff_hot_vdd_low -j 1 --out build/crossings/multiplier_offset/ff_hot_vdd_low --samples 0``
    * - comparator_offset_raw_nominal
@@ -427,8 +427,8 @@ ff_hot_vdd_low (ff, 70 C, 1.62 V, res and cap low)
      - ``signoff sim tools/crossings.toml comparator_offset --corner ff_hot_vdd_low -j 1 --out build/crossings/comparator_offset/ff_hot_vdd_low --samples 0``
    * - path_offset_nominal
      - -1.5 to 1.5 mV
-     - -0
-     - -0
+     - -0.0625
+     - -0.0625
      - met
      - ``signoff sim tools/crossings.toml path_offset --corner ff_hot_vdd_low -j 1 --out build/crossings/path_offset/ff_hot_vdd_low --samples 0``
    * - buffer_stability
@@ -439,8 +439,8 @@ ff_hot_vdd_low (ff, 70 C, 1.62 V, res and cap low)
      - ``signoff sim tools/crossings.toml buffer_stability --corner ff_hot_vdd_low -j 1 --out build/crossings/buffer_stability/ff_hot_vdd_low``
    * - power
      - at most 4 uW
-     - 2.062
-     - 2.062
+     - 1.84
+     - 1.84
      - met
      - ``signoff sim tools/crossings.toml power --corner ff_hot_vdd_low -j 1 --out build/crossings/power/ff_hot_vdd_low``
    * - function_typical
@@ -488,74 +488,74 @@ ff_hot_rc_low (ff, 70 C, 1.98 V, res and cap low)
      - Command
    * - frequency
      - 6.5 to 13.5 kHz
-     - 11.96
-     - 11.96
+     - 12.07
+     - 12.07
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_rc_low -j 1 --out build/crossings/oscillator/ff_hot_rc_low``
    * - frequency_margin
      - 6.83 to 12.83 kHz
-     - 11.96
-     - 11.96
+     - 12.07
+     - 12.07
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_rc_low -j 1 --out build/crossings/oscillator/ff_hot_rc_low``
    * - oscillator_startup
      - at most 1 ms
-     - 0.3866
-     - 0.3866
+     - 0.3832
+     - 0.3832
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_rc_low -j 1 --out build/crossings/oscillator/ff_hot_rc_low``
    * - dither_amplitude
      - at least 88 mV
-     - 86.92
-     - 86.92
-     - missed
+     - 91.76
+     - 91.76
+     - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_rc_low -j 1 --out build/crossings/oscillator/ff_hot_rc_low``
    * - reference_phase
      - at most 20 deg
-     - 14.6
-     - 7.426, 11.38, 7.877, 7.585, 14.6, 8.909, 0.2527, 4.664, 2.771, 0.274, 4.562, 1.455
+     - 13.79
+     - 8.365, 8.857, 5.6, 8.088, 13.79, 10.43, 2.222, 1.763, 2.3, 4.356, 0.6033, 0.4409
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_rc_low -j 1 --out build/crossings/oscillator/ff_hot_rc_low``
    * - dither_second_harmonic
      - at most 5 %
-     - 1.653
-     - 1.653
+     - 1.657
+     - 1.657
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_rc_low -j 1 --out build/crossings/oscillator/ff_hot_rc_low``
    * - power_up_excursion
      - at most 300 mV
-     - 128
-     - 128
+     - 137.9
+     - 137.9
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner ff_hot_rc_low -j 1 --out build/crossings/oscillator/ff_hot_rc_low``
    * - j1_reach
      - at least 55.6 mV
-     - 57.9
-     - 57.9, 58.69
+     - 60.61
+     - 60.61, 62.47
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ff_hot_rc_low -j 1 --out build/crossings/j1_reach/ff_hot_rc_low``
    * - j1_reach_divider
      - at most 0.9
-     - 0.8948
-     - 0.8948, 0.8757
+     - 0.8503
+     - 0.8503, 0.8284
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner ff_hot_rc_low -j 1 --out build/crossings/j1_reach/ff_hot_rc_low``
    * - dither_purity
      - at least 40 dB
-     - 50.21
-     - 50.21
+     - 55.26
+     - 55.26
      - met
      - ``signoff sim tools/crossings.toml dither_purity --corner ff_hot_rc_low -j 1 --out build/crossings/dither_purity/ff_hot_rc_low``
    * - lowpass_tune_purity
      - at least 40 dB
-     - 48.74
-     - 50.21, 52.57, 48.74, 54.43
+     - 52.74
+     - 55.26, 60.2, 52.74, 65.39
      - met
      - ``signoff sim tools/crossings.toml lowpass_tune --corner ff_hot_rc_low -j 1 --out build/crossings/lowpass_tune/ff_hot_rc_low``
    * - multiplier_offset_nominal
      - none, reported
-     - -4.682e-08
-     - -4.682e-08
+     - -4.537e-08
+     - -4.537e-08
      - reported
      - ``signoff sim tools/crossings.toml multiplier_offset --corner ff_hot_rc_low -j 1 --out build/crossings/multiplier_offset/ff_hot_rc_low --samples 0``
    * - comparator_offset_raw_nominal
@@ -572,8 +572,8 @@ ff_hot_rc_low (ff, 70 C, 1.98 V, res and cap low)
      - ``signoff sim tools/crossings.toml comparator_offset --corner ff_hot_rc_low -j 1 --out build/crossings/comparator_offset/ff_hot_rc_low --samples 0``
    * - path_offset_nominal
      - -1.5 to 1.5 mV
-     - -0.125
-     - -0.125
+     - -0.1562
+     - -0.1562
      - met
      - ``signoff sim tools/crossings.toml path_offset --corner ff_hot_rc_low -j 1 --out build/crossings/path_offset/ff_hot_rc_low --samples 0``
    * - buffer_stability
@@ -584,8 +584,8 @@ ff_hot_rc_low (ff, 70 C, 1.98 V, res and cap low)
      - ``signoff sim tools/crossings.toml buffer_stability --corner ff_hot_rc_low -j 1 --out build/crossings/buffer_stability/ff_hot_rc_low``
    * - power
      - at most 4 uW
-     - 2.844
-     - 2.844
+     - 2.828
+     - 2.827
      - met
      - ``signoff sim tools/crossings.toml power --corner ff_hot_rc_low -j 1 --out build/crossings/power/ff_hot_rc_low``
    * - function_typical
@@ -633,74 +633,74 @@ tt_cold (tt, 0 C, 1.8 V)
      - Command
    * - frequency
      - 6.5 to 13.5 kHz
-     - 9.369
-     - 9.369
+     - 9.455
+     - 9.455
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - frequency_margin
      - 6.83 to 12.83 kHz
-     - 9.369
-     - 9.369
+     - 9.455
+     - 9.455
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - oscillator_startup
      - at most 1 ms
-     - 0.4803
-     - 0.4803
+     - 0.4759
+     - 0.4759
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - dither_amplitude
      - at least 88 mV
-     - 105.7
-     - 105.7
+     - 112
+     - 112
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - reference_phase
      - at most 20 deg
-     - 11.53
-     - 11.21, 8.836, 6.127, 10.37, 9.938, 11.53, 3.85, 1.118, 0.6212, 1.621, 0.9044, 2.443
+     - 12.85
+     - 8.64, 12.3, 7.827, 6.316, 9.569, 12.85, 0.1845, 1.472, 0.3986, 2.006, 0.7091, 0.6732
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - dither_second_harmonic
      - at most 5 %
-     - 1.506
-     - 1.506
+     - 1.487
+     - 1.487
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - power_up_excursion
      - at most 300 mV
-     - 155.6
-     - 155.6
+     - 170.9
+     - 170.9
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_cold -j 1 --out build/crossings/oscillator/tt_cold``
    * - j1_reach
      - at least 55.6 mV
-     - 70.53
-     - 70.53, 75.96
+     - 75.52
+     - 75.52, 80.04
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner tt_cold -j 1 --out build/crossings/j1_reach/tt_cold``
    * - j1_reach_divider
      - at most 0.9
-     - 0.6972
-     - 0.6972, 0.6397
+     - 0.7151
+     - 0.7151, 0.6158
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner tt_cold -j 1 --out build/crossings/j1_reach/tt_cold``
    * - dither_purity
      - at least 40 dB
-     - 61.1
-     - 61.1
+     - 73.16
+     - 73.16
      - met
      - ``signoff sim tools/crossings.toml dither_purity --corner tt_cold -j 1 --out build/crossings/dither_purity/tt_cold``
    * - lowpass_tune_purity
      - at least 40 dB
-     - 56.3
-     - 61.1, 78.54, 56.3, 64.62
+     - 55.35
+     - 73.16, 58.96, 65.97, 55.35
      - met
      - ``signoff sim tools/crossings.toml lowpass_tune --corner tt_cold -j 1 --out build/crossings/lowpass_tune/tt_cold``
    * - multiplier_offset_nominal
      - none, reported
-     - -9.846e-10
-     - -9.845e-10
+     - 1.443e-09
+     - 1.443e-09
      - reported
      - ``signoff sim tools/crossings.toml multiplier_offset --corner tt_cold -j 1 --out build/crossings/multiplier_offset/tt_cold --samples 0``
    * - comparator_offset_raw_nominal
@@ -717,8 +717,8 @@ tt_cold (tt, 0 C, 1.8 V)
      - ``signoff sim tools/crossings.toml comparator_offset --corner tt_cold -j 1 --out build/crossings/comparator_offset/tt_cold --samples 0``
    * - path_offset_nominal
      - -1.5 to 1.5 mV
-     - 0
-     - 0
+     - -0
+     - -0
      - met
      - ``signoff sim tools/crossings.toml path_offset --corner tt_cold -j 1 --out build/crossings/path_offset/tt_cold --samples 0``
    * - buffer_stability
@@ -729,8 +729,8 @@ tt_cold (tt, 0 C, 1.8 V)
      - ``signoff sim tools/crossings.toml buffer_stability --corner tt_cold -j 1 --out build/crossings/buffer_stability/tt_cold``
    * - power
      - at most 4 uW
-     - 1.935
-     - 1.935
+     - 1.94
+     - 1.94
      - met
      - ``signoff sim tools/crossings.toml power --corner tt_cold -j 1 --out build/crossings/power/tt_cold``
    * - function_typical
@@ -778,74 +778,74 @@ tt_hot (tt, 70 C, 1.8 V)
      - Command
    * - frequency
      - 6.5 to 13.5 kHz
-     - 9.134
-     - 9.134
+     - 9.213
+     - 9.213
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - frequency_margin
      - 6.83 to 12.83 kHz
-     - 9.134
-     - 9.134
+     - 9.213
+     - 9.213
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - oscillator_startup
      - at most 1 ms
-     - 0.3657
-     - 0.3657
+     - 0.3624
+     - 0.3624
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - dither_amplitude
      - at least 88 mV
-     - 97.89
-     - 97.89
+     - 103.1
+     - 103.1
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - reference_phase
      - at most 20 deg
-     - 12.19
-     - 8.281, 12.19, 9.505, 11.38, 9.47, 8.697, 1.505, 1.908, 2.622, 2.249, 1.007, 0.5339
+     - 13.62
+     - 9.934, 11.34, 8.072, 7.322, 12.11, 13.62, 1.593, 1.556, 0.7203, 1.625, 0.8974, 0.7887
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - dither_second_harmonic
      - at most 5 %
-     - 1.596
-     - 1.596
+     - 1.566
+     - 1.566
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - power_up_excursion
      - at most 300 mV
-     - 97.55
-     - 97.55
+     - 103
+     - 102.9
      - met
      - ``signoff sim tools/crossings.toml oscillator --corner tt_hot -j 1 --out build/crossings/oscillator/tt_hot``
    * - j1_reach
      - at least 55.6 mV
-     - 63.85
-     - 63.85, 67.04
+     - 67.02
+     - 67.02, 70.01
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner tt_hot -j 1 --out build/crossings/j1_reach/tt_hot``
    * - j1_reach_divider
      - at most 0.9
-     - 0.8407
-     - 0.8407, 0.7848
+     - 0.7994
+     - 0.7994, 0.7605
      - met
      - ``signoff sim tools/crossings.toml j1_reach --corner tt_hot -j 1 --out build/crossings/j1_reach/tt_hot``
    * - dither_purity
      - at least 40 dB
-     - 53.86
-     - 53.86
+     - 63.48
+     - 63.48
      - met
      - ``signoff sim tools/crossings.toml dither_purity --corner tt_hot -j 1 --out build/crossings/dither_purity/tt_hot``
    * - lowpass_tune_purity
      - at least 40 dB
-     - 51.18
-     - 53.86, 59.52, 51.18, 66.33
+     - 56.94
+     - 63.48, 66.98, 56.94, 59.55
      - met
      - ``signoff sim tools/crossings.toml lowpass_tune --corner tt_hot -j 1 --out build/crossings/lowpass_tune/tt_hot``
    * - multiplier_offset_nominal
      - none, reported
-     - -2.374e-08
-     - -2.374e-08
+     - -2.477e-08
+     - -2.477e-08
      - reported
      - ``signoff sim tools/crossings.toml multiplier_offset --corner tt_hot -j 1 --out build/crossings/multiplier_offset/tt_hot --samples 0``
    * - comparator_offset_raw_nominal
@@ -862,8 +862,8 @@ tt_hot (tt, 70 C, 1.8 V)
      - ``signoff sim tools/crossings.toml comparator_offset --corner tt_hot -j 1 --out build/crossings/comparator_offset/tt_hot --samples 0``
    * - path_offset_nominal
      - -1.5 to 1.5 mV
-     - -0.09375
-     - -0.09375
+     - -0.125
+     - -0.125
      - met
      - ``signoff sim tools/crossings.toml path_offset --corner tt_hot -j 1 --out build/crossings/path_offset/tt_hot --samples 0``
    * - buffer_stability
@@ -874,8 +874,8 @@ tt_hot (tt, 70 C, 1.8 V)
      - ``signoff sim tools/crossings.toml buffer_stability --corner tt_hot -j 1 --out build/crossings/buffer_stability/tt_hot``
    * - power
      - at most 4 uW
-     - 1.952
-     - 1.951
+     - 1.933
+     - 1.933
      - met
      - ``signoff sim tools/crossings.toml power --corner tt_hot -j 1 --out build/crossings/power/tt_hot``
    * - function_typical
@@ -926,72 +926,72 @@ and two runs at once on the shared machine.
      - tt_cold
      - tt_hot
    * - oscillator
-     - 21 s
      - 28 s
-     - 26 s
-     - 35 s
-     - 28 s
-     - 27 s
+     - 32 s
+     - 37 s
+     - 37 s
+     - 34 s
+     - 34 s
    * - j1_reach
-     - 64 s
-     - 76 s
-     - 56 s
-     - 101 s
-     - 105 s
-     - 75 s
+     - 99 s
+     - 117 s
+     - 66 s
+     - 104 s
+     - 93 s
+     - 74 s
    * - dither_purity
-     - 7 s
-     - 8 s
      - 9 s
      - 8 s
+     - 8 s
+     - 8 s
      - 7 s
-     - 9 s
+     - 7 s
    * - lowpass_tune
-     - 10 s
-     - 12 s
-     - 10 s
-     - 11 s
+     - 8 s
      - 9 s
+     - 7 s
      - 9 s
+     - 8 s
+     - 8 s
    * - multiplier_offset
      - 7 s
      - 7 s
-     - 7 s
      - 6 s
+     - 8 s
      - 7 s
      - 6 s
    * - comparator_offset
-     - 19 s
-     - 20 s
-     - 18 s
-     - 20 s
-     - 21 s
+     - 23 s
+     - 22 s
+     - 24 s
+     - 23 s
      - 25 s
+     - 24 s
    * - path_offset
-     - 74 s
-     - 66 s
-     - 60 s
-     - 45 s
-     - 52 s
-     - 61 s
+     - 71 s
+     - 75 s
+     - 69 s
+     - 72 s
+     - 65 s
+     - 63 s
    * - buffer_stability
      - 5 s
      - 5 s
      - 5 s
-     - 5 s
-     - 6 s
      - 4 s
+     - 4 s
+     - 5 s
    * - power
-     - 163 s
-     - 240 s
-     - 126 s
-     - 182 s
-     - 227 s
-     - 153 s
+     - 222 s
+     - 269 s
+     - 173 s
+     - 215 s
+     - 311 s
+     - 189 s
    * - all benches
-     - 369 s
-     - 463 s
-     - 318 s
-     - 413 s
-     - 463 s
-     - 368 s
+     - 472 s
+     - 543 s
+     - 396 s
+     - 480 s
+     - 554 s
+     - 410 s

@@ -3,7 +3,7 @@ drawtune datasheet
 
 drawtune is one channel of a dither extremum-seeking controller on SKY130 (sky130_fd_pr, 1.8 V
 devices). It trims an actuator voltage u to the maximum of a photodiode metric J and locks within
-5 ms on 1.93 uW.
+5 ms on 1.92 uW.
 
 A sinusoidal dither near 10 kHz rides on u. The metric's return is AC-coupled into a chopped
 Gilbert multiplier, whose reference is a squared copy of one of the ring's phases, and a
@@ -53,8 +53,8 @@ Lock
 .. image:: lock_corners.png
 
 u locks from 250 mV below and above u_opt at every corner. Lock time, as benches/measure.py
-defines it (u averaged over a dither period stays within 25 mV of u_opt until the end), is 2.8 to
-3.9 ms from the lower side on transistors, and the model agrees within 4.3% (doc/model.rst). The
+defines it (u averaged over a dither period stays within 25 mV of u_opt until the end), is 2.9 to
+3.9 ms from the lower side on transistors, and the model agrees within 6.5% (doc/model.rst). The
 model's records (doc/model_records.rst) give lock time against start offset, start J1 and gain
 code. Only at ff_hot does a start 400 mV off take longer than 5 ms at 5 mV a decision.
 
@@ -70,16 +70,17 @@ which takes 0.94 of the 4.9 pF on the hold node. The buffer passes it to u with 
 ======== ========= ======== ======== =========
 Corner   f_d, kHz  A_d, mV  H2, %    H3, %
 ======== ========= ======== ======== =========
-tt       9.30      102.8    1.53     7.14
-ss_cold  12.38     101.7    1.64     6.51
-ff_hot   7.15      101.8    1.48     7.10
+tt       9.38      108.6    1.52     7.32
+ss_cold  12.50     107.9    1.61     6.68
+ff_hot   7.21      106.8    1.46     7.29
 ======== ========= ======== ======== =========
 
 A_d, H2 and H3 are the first harmonic at u with preset asserted, and the second and third relative
 to it, over whole dither periods (oscillator bench). The third harmonic is the ring's own
-limiting; a second harmonic moves the lock point and is held under 5%. At the crossed corner ff,
-70 C with res and cap low the dither falls to 86 to 87 mV (doc/crossings.rst), under the
-project's 88 mV. That is open in signoff/pending.
+limiting. A second harmonic moves the lock point, so it is held under 5%. Over the six crossed
+corners of process, supply, temperature and poly and MIM spread the dither at u stays between
+90.7 mV (ff, 70 C, res and cap low) and 122 mV (ss, 0 C, 1.62 V, res and cap high), above the
+project's 88 mV (doc/crossings.rst, ``make crossings`` on the circuits of revision a5d29cb).
 
 .. image:: dither_spectrum.png
 
@@ -88,9 +89,9 @@ Gradient path
 
 .. image:: lowpass_response.png
 
-The lowpass keeps at least 54 dB of attenuation at 2 f_d at every corner with nominal tune, and at
-least 45.7 dB over every tune code. The path offset, referred to the metric's first harmonic, is
--0.10 mV mean with a sigma of 0.23 mV over the 20 mismatch samples at tt.
+The lowpass keeps at least 49.6 dB of attenuation at 2 f_d at every corner with nominal tune, and
+at least 42.2 dB over every tune code. The path offset, referred to the metric's first harmonic, is
+-0.09 mV mean with a sigma of 0.22 mV over the 20 mismatch samples at tt.
 
 .. image:: path_offset_histogram.png
 
@@ -108,23 +109,23 @@ comparator's own noise is not in it.
 Power
 -----
 
-1.93 uW at 1.8 V, 27 C and tt with u near 0.9 V, the buffer's load current, the bias mirrors and
+1.92 uW at 1.8 V, 27 C and tt with u near 0.9 V, the buffer's load current, the bias mirrors and
 the sequencer included, and the plant and the bench reference excluded. By block (doc/power_blocks.rst,
 ``make power-blocks``, a run separate from the sign-off run):
 
-================================== ========== ========
-Block                              Current nA Power uW
-================================== ========== ========
-oscillator, phase switch, squarer  316.4      0.569
-multiplier and its coupling bias   118.5      0.213
-lowpass                            21.1       0.038
-comparator                         131.5      0.237
-charge pump                        22.0       0.040
-buffer, with the plant's load      429.4      0.773
-kit buffers on the logic outputs   6.2        0.011
-sequencer                          23.8       0.043
-Total                              1069       1.924
-================================== ========== ========
+=================================  ==========  ========
+Block                              Current nA  Power uW
+=================================  ==========  ========
+oscillator, phase switch, squarer  314.8       0.567
+multiplier and its coupling bias   118.6       0.213
+lowpass                            21.1        0.038
+comparator                         132.4       0.238
+charge pump                        22.0        0.040
+buffer, with the plant's load      426.1       0.767
+kit buffers on the logic outputs   6.3         0.011
+sequencer                          23.8        0.043
+Total                              1065        1.917
+=================================  ==========  ========
 
 Layout
 ------
@@ -142,7 +143,9 @@ Not checked
 
 - Noise in any transient figure (see Noise).
 - The crossed corners of process, supply, temperature and poly and MIM spread only by
-  ``make crossings``, outside CI, and the channel decks not at all there.
+  ``make crossings``, outside CI, and the channel decks not at all there. At ss, 0 C, 1.62 V with
+  the poly and MIM high the dither reaches 122 mV, so the hold node spans about 0.53 to 1.27 V from
+  the two lock starts. No channel deck has run the buffer over that span at that corner.
 - The blocks other than the comparator are not drawn, so only the comparator's figures include
   layout parasitics. The sequencer's layout is not checked by LVS (the flow's ``make lvs`` fails as
   installed).

@@ -47,9 +47,9 @@ V_res                  Comparator offset bench, residual after auto-zero        
 =====================  ==============================================================  ==========
 
 The lowpass transfer is fitted by linear least squares on ``N - H D`` (Levy), reweighted by the
-last denominator, from 20 Hz to 60 kHz. At tt the poles are at -1311 ± 3419j Hz and -2933 Hz
-and the zero pair at 17.1 kHz, with a largest deviation under 0.1% of the DC gain
-(``signoff sim signoff/drawtune.toml model``, schematic blocks and extracted comparator).
+last denominator, from 20 Hz to 60 kHz. At tt the poles are at -1325 ± 3430j Hz and -2936 Hz
+and the zero pair at 18.7 kHz, with a largest deviation under 0.1% of the DC gain (the sign-off
+run of revision a5d29cb, schematic blocks and extracted comparator).
 
 Agreement
 ---------
@@ -63,25 +63,24 @@ difference of the two lock times relative to the transistors'.
 ======== ================ =========== =====
 Corner   Transistors, ms  Model, ms   Error
 ======== ================ =========== =====
-tt       2.929            3.038       3.7%
-ss_cold  2.803            2.855       1.9%
-ff_hot   3.851            3.687       4.3%
+tt       2.937            3.037       3.4%
+ss_cold  2.877            2.854       0.8%
+ff_hot   3.940            3.686       6.5%
 ======== ================ =========== =====
 
-These figures come from ``signoff sim signoff/drawtune.toml model`` on the schematic with the
-comparator extracted, made before the final sign-off run. The datasheet gives the figures of that
-run. A model run takes under a second. The bench takes 170 to 250 s of CPU at a corner, almost
-all of it in the transistor closed loop.
+These figures come from the sign-off run that .ci/run made on a clean clone of revision a5d29cb,
+on the schematic with the comparator extracted. A model run takes under a second. The bench took
+190 to 225 s at a corner in that run, almost all of it in the transistor closed loop.
 
 Planted fault
 -------------
 
 The planted circuit fault tests/faults/lowpass_zero_cap.patch draws the lowpass's floating
-capacitors ten times too large. dither_purity catches it at every corner (27.4, 30.6 and 20.7 dB
+capacitors ten times too large. dither_purity catches it at every corner (28.6, 31.9 and 22.0 dB
 at tt, ss_cold and ff_hot, against at least 40 dB, on a patched copy with
 ``signoff sim signoff/drawtune.toml dither_purity``). It moves the model too: the block decks of
-the model bench on the same patched copy at tt (``--blocks-only``) fit the zero pair at 5.5 kHz
-instead of 17.1 kHz and the poles at -854 ± 2948j Hz and -2813 Hz.
+the model bench on the same patched copy at tt (``--blocks-only``) fit the zero pair at 6.1 kHz
+instead of 18.7 kHz and the poles at -915 ± 3023j Hz and -2832 Hz.
 
 Records
 -------
