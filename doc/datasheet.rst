@@ -62,8 +62,8 @@ Dither
 ------
 
 The dither amplitude is set open loop, with no amplitude control. Each ring stage is a pfet pair
-on 48 MOhm poly loads whose tail is partly the VGS of an lvt diode across poly, so the swing
-follows the loads and the thresholds together. A follower copies the third stage onto Cc (4.6 pF),
+on 48 MOhm poly loads whose tail is partly the VGS of an lvt diode across 64 MOhm of the same
+poly, so the swing varies less with the poly and the thresholds than with a fixed tail. A follower copies the third stage onto Cc (4.6 pF),
 which takes 0.94 of the 4.9 pF on the hold node. The buffer passes it to u with a time constant of
 2.8 to 4.0 us (the model bench's fit).
 

@@ -35,8 +35,9 @@ plusargs of the same name.
 =====================  ==============================================================  ==========
 Parameter              Block run                                                       Deck
 =====================  ==============================================================  ==========
-f_d, A_d, h2, h3, lag  Channel in reset with preset asserted, last two whole dither      channel.inc
-                       periods before preset falls, at u
+f_d, A_d, h2, h3,      Channel in reset with preset asserted, last two whole dither      channel.inc
+lag0                   periods before preset falls, at u (the other five lags keep
+                       their nominal 60, 120, 180, 240 and 300 degrees)
 J_dc(u)                Plant alone, DC sweep 0.3 to 1.5 V at divider 1                 plant.sp
 tau_coupling, G        AC of the multiplier and lowpass with the reference held high,  blocks.sp
 a0..a2, b0..b2         metric pins to pair gates and pair gates to filter output
@@ -44,6 +45,7 @@ tau_buffer             AC of the buffer with the plant on u, phase at f_d       
 s0, s1 (up and down)   Charge pump with Cc's capacitance and the buffer, 25 up and     steps.sp
                        25 down pulses from 250 mV below u_opt
 V_res                  Comparator offset bench, residual after auto-zero               comparator_offset.sp
+v_noise (records)      .noise of the static path at the lowpass output                 blocks.sp
 =====================  ==============================================================  ==========
 
 The lowpass transfer is fitted by linear least squares on ``N - H D`` (Levy), reweighted by the
