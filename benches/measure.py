@@ -236,7 +236,10 @@ def period_mean(time, values, period, points=200):
     return grid[points:], (area[points:] - area[:-points]) / period
 
 
-def lock_time(time, values, optimum, period, band=0.025):
+LOCK_BAND = 0.025
+
+
+def lock_time(time, values, optimum, period, band=LOCK_BAND):
     """First time after which values, averaged over the period before, stay within band of optimum.
 
     A trace whose average is outside the band at its end has no lock time.

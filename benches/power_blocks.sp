@@ -106,7 +106,13 @@ let u_mv = umean*1000
 echo "u_mean_mv = $&u_mv"
 echo "power_uw = $&power_uw"
 foreach block vbias vosc vmul vlpf vcmp vcp vbuf vdrivers vlogic
+* a failed meas keeps the previous block's value, so each starts from an impossible 1 A
+  let iblock = 1
   meas tran iblock avg i($block) from=1.0m to=1.4m
+  if iblock = 1
+    echo "error: no supply current for $block"
+    quit 1
+  end
   let block_na = iblock*1e9
   let block_uw = iblock*vdd_v*1e6
   echo "$block: $&block_na nA, $&block_uw uW"

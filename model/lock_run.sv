@@ -14,17 +14,7 @@ module lock_run;
     logic       ref_square;
     real        run_end = 5.01e-3;
 
-    drawtune_model channel (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .phase_sel  (phase_sel),
-        .phase_inv  (phase_inv),
-        .gain       (gain),
-        .lpf_tune   (lpf_tune),
-        .vpreset    (vpreset),
-        .u          (u),
-        .ref_square (ref_square)
-    );
+    drawtune_model channel (.*);
 
     // CLOCK AND RESET
     // the same edges as the channel decks: first rising edge at 22.5 us, rst_n up at 30.1 us

@@ -49,10 +49,9 @@ def lock(program, parameters, voltage, metric, table, trace, side, offset, j1, g
     result = measure.read_trace(trace, ["u"])
     grid, mean = measure.period_mean(result["time"], result["u"], 1 / run["f_d"])
     error = 1e3 * abs(numpy.interp(JUDGED_AT, grid, mean) - optimum)
-    try:
-        return 1e3 * measure.lock_time(result["time"], result["u"], optimum, 1 / run["f_d"]), error
-    except ValueError:
+    if abs(mean[-1] - optimum) > measure.LOCK_BAND:
         return None, error
+    return 1e3 * measure.lock_time(result["time"], result["u"], optimum, 1 / run["f_d"]), error
 
 
 def cell(result):

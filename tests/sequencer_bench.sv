@@ -33,17 +33,7 @@ module sequencer_bench;
     real        u;
     logic       ref_square;
 
-    drawtune_model channel (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .phase_sel  (phase_sel),
-        .phase_inv  (phase_inv),
-        .gain       (gain),
-        .lpf_tune   (lpf_tune),
-        .vpreset    (vpreset),
-        .u          (u),
-        .ref_square (ref_square)
-    );
+    drawtune_model channel (.*);
 
     wire [19:0] outputs = {channel.az, channel.az_clamp, channel.strobe, channel.up, channel.down,
                            channel.preset, channel.sel, channel.step, channel.tune};

@@ -91,8 +91,9 @@ both configurations in the last three):
 | a5d29cb | 153 min (9,104 s + 88 s) | 23.5 min | make model-records and make power-blocks shared the machine for part of it |
 | 8865d46 | 152 min (9,003 s + 88 s) | 21.1 min | no other work on the machine |
 
-The model bench adds 10 to 12 CPU minutes (one transistor closed loop and its block decks at each
-corner), the flow about 3 and the sequencer bench and the new faults under one. The four
+Of the whole run, the model bench takes about 620 s of CPU (one transistor closed loop and its
+block decks at each corner), the flow about 160 s, and the sequencer bench and the new faults under
+a minute. The four
 revisions up to bcef615 simulate the same circuits and decks and gave the same figures but one; the
 spread of their times is the host's: scratch runs of one 1.2 ms closed-loop deck took from 73 to
 93 s of CPU on this machine. On two cores the largest figure comes to about 85 minutes of wall
