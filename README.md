@@ -78,8 +78,13 @@ netlists. The binding rows, worst over tt, ss_cold and ff_hot:
 
 ## Run time
 
+The whole `.ci/run` of revision 14b2881 on a clean clone took 166 CPU minutes (9,881 s user and
+92 s system by /usr/bin/time, 23.4 minutes of wall time on 8 cores), under the 180 CPU minutes
+that CI allows for a two-core machine. The same decks took 152 to 166 CPU minutes over three clean
+runs with nothing else on this machine, so the margin is 8% at the slowest.
+
 A whole `.ci/run` on a clean clone took, by /usr/bin/time on 8 cores (exit 0 and SIGNOFF PASS for
-both configurations in the last three):
+both configurations in the last five):
 
 | Revision | CPU (user + system) | Wall | Note |
 |---|---|---|---|
@@ -90,6 +95,8 @@ both configurations in the last three):
 | c0a2e8c | 155 min (9,212 s + 87 s) | 26.3 min | model bench, sequencer bench and flow added; make crossings shared the machine |
 | a5d29cb | 153 min (9,104 s + 88 s) | 23.5 min | make model-records and make power-blocks shared the machine for part of it |
 | 8865d46 | 152 min (9,003 s + 88 s) | 21.1 min | no other work on the machine |
+| 8d94d1b | 156 min (9,288 s + 86 s) | 22.0 min | no other work on the machine |
+| 14b2881 | 166 min (9,881 s + 92 s) | 23.4 min | no other work on the machine |
 
 Of the whole run, the model bench takes about 620 s of CPU (one transistor closed loop and its
 block decks at each corner), the flow about 160 s, and the sequencer bench and the new faults under
@@ -97,7 +104,7 @@ a minute. The four
 revisions up to bcef615 simulate the same circuits and decks and gave the same figures but one; the
 spread of their times is the host's: scratch runs of one 1.2 ms closed-loop deck took from 73 to
 93 s of CPU on this machine. On two cores the largest figure comes to about 85 minutes of wall
-time (not run on two cores), inside CI's 120 minutes. Commits after 8865d46 change only documents.
+time (not run on two cores), inside CI's 120 minutes. Commits after 14b2881 change only this page.
 
 Where the time goes, from the run times of the 8865d46 run (wall time of each run, eight at once;
 the sum is close to the CPU time, because each ngspice run holds one thread):
