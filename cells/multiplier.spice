@@ -59,6 +59,16 @@ XC6 out_p ref load_2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 
 XC7 out_p ref load_3 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC8 out_n ref load_4 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* OUTPUT CLAMP
+* Far from the optimum the path is driven many times past its linear range, and the outputs
+* parted by up to 0.8 V. The quad then swung the pair drains that far at every reference edge,
+* and in simulation each such edge cost several failed Newton solves. Each lvt nfet conducts from
+* the higher output once the two part by about 0.35 V. Its body at vss lifts its threshold by the
+* output level, so for small signals it lowers the path gain by 1.4% at ff, 70 C and by under
+* 0.1% at tt and ss, 0 C.
+XCLP out_p out_p out_n vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCLN out_n out_n out_p vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * AC COUPLING
 * 2 pF each, top plate on the gate
 XCP gate_p metric_p sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
