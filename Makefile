@@ -6,7 +6,7 @@ KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid rtl gds layout_plot sim crossings offset-breakdown model-records power-blocks flow datasheet test clean
+.PHONY: all gmid rtl gds layout_plot sim crossings offset-breakdown model-records power-blocks paired-cpu flow datasheet test clean
 
 all: gmid rtl gds
 
@@ -18,7 +18,7 @@ build/gmid/tables.done: tools/gmid.py
 	touch $@
 
 # SEQUENCER
-rtl: build/rtl/sequencer_cosim.so build/rtl/sequencer_check build/rtl/sequencer_gates.spice
+rtl: build/rtl/sequencer_cosim.so build/rtl/sequencer_check build/rtl/sequencer_gates.spice build/rtl/clock_40k.txt
 
 # d_cosim model for the channel benches. vlnggen takes .v names, so the sources are copied.
 build/rtl/sequencer_cosim.so: $(RTL)
@@ -30,6 +30,12 @@ build/rtl/sequencer_cosim.so: $(RTL)
 	test -f build/rtl/verilator/sequencer_cosim.so || (cat build/rtl/verilator/vlnggen.log; false)
 	cp build/rtl/verilator/sequencer_cosim.so $@.new
 	mv $@.new $@
+
+# d_source clock of the channel benches: rising edges at 22.55 us plus 25 us steps, falling 12.5 us
+# later, up to 5.5 ms
+build/rtl/clock_40k.txt:
+	mkdir -p build/rtl
+	awk 'BEGIN { print "0 0s"; for (k = 0; k < 220; k++) printf "%.6e 1s\n%.6e 0s\n", 22.55e-6 + 25e-6 * k, 35.05e-6 + 25e-6 * k }' > $@
 
 build/rtl/sequencer_check: $(RTL)
 	mkdir -p build/rtl
@@ -84,6 +90,13 @@ model-records: rtl gds
 # Outside CI: the power deck with every block on its own supply branch, at tt.
 power-blocks: rtl gds
 	signoff sim tools/power_blocks.toml power_blocks --corner tt
+
+# PAIRED CPU
+# Outside CI: one side of channel_lock at tt on revision BASE and on this tree at the same time,
+# one thread each, and the ratio of their CPU times.
+BASE ?= a451114
+paired-cpu:
+	tools/paired_cpu.sh $(BASE) build/paired
 
 # SEQUENCER LAYOUT
 # the stock OpenROAD flow by hand, as the sequencer_flow bench runs it

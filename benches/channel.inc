@@ -4,7 +4,9 @@
 .include benches/plant.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vstart=0.65 divider=1 running=1
+* The circuit loads as the first pre-run needs it (logic held in reset, the deck's own divider), so
+* the sweep and that pre-run share one load.
+.param vstart=0.65 divider={dguess} running=0
 .csparam jtarget_v = {jtarget}
 .csparam dguess_v = {dguess}
 .csparam sides_v = {sides}
@@ -22,7 +24,9 @@
 * KLU solves the sparse matrix instead of ngspice's own solver. On a 1.2 ms closed loop at tt it
 * cut the CPU time by 19% with the same time points and iterations; u moved by 1.7 mV on average
 * over its last 0.3 ms, the spread of one decision taken at another time step.
-.option reltol=3e-3 abstol=1e-11 rshunt=1e12 bypass=1 klu
+* Gear integration damps the trapezoidal ringing that every reference and slot edge left on the
+* femtofarad nodes, which kept the time step short and the Newton solves long after each edge.
+.option reltol=3e-3 abstol=1e-11 rshunt=1e12 bypass=1 klu method=gear
 
 * SUPPLY, REFERENCE AND CLOCK
 * the supply ramp ends at 10 us, which is time zero of every figure
@@ -30,8 +34,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 Iref 0 iref 100n
 * The pre-runs hold the clock and rst_n low (running = 0), so the logic stays in reset with preset
 * asserted and no edges reach the analog blocks.
-Vclk clk_src 0 pulse(0 {vdd*running} 22.5u 100n 100n 12.4u 25u)
-Rclk clk_src clk 1k
+Vrun run 0 {vdd*running}
 Vrst rst_src 0 pwl(0 0 30u 0 30.1u {vdd*running})
 Rrst rst_src rst_n 1k
 * blank clears the logic outputs held over from the previous run of the deck
@@ -45,9 +48,17 @@ Vhigh pin_high 0 {vdd}
 Vpreset vpreset 0 {vstart}
 
 * LOGIC
-abridge_in [blank clk rst_n dec pin_low pin_low pin_low pin_low pin_high pin_low pin_low]
-+ [d_blank d_clk d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0] bridge_in
+abridge_in [blank run rst_n dec pin_low pin_low pin_low pin_low pin_high pin_low pin_low]
++ [d_blank d_run d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+* The clock reaches only the sequencer, which runs here as RTL, so it is a digital source with
+* the edges that the former 100 ns analog clock gave at the bridge threshold. With the analog
+* clock every slot edge cut the time step twice, at both ends of the ramp, and a 1.5 ms closed
+* loop at tt took 24% more CPU time.
+aclock [d_clock] clock_40k
+.model clock_40k d_source(input_file="$ROOT/build/rtl/clock_40k.txt")
+agate [d_clock d_run] d_clk gate
+.model gate d_and(rise_delay=1n fall_delay=1n)
 asequencer [d_blank d_clk d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0]
 + [d_az d_az_clamp d_strobe d_up d_down d_preset d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
 + d_step3 d_step2 d_step1 d_step0 d_tune3 d_tune2 d_tune1 d_tune0o] sequencer
@@ -77,13 +88,14 @@ Vsweep sweep 0 0.9
 
 .control
 set noaskquit
-* XSPICE lowers trtol to 1 for the whole circuit once it holds a code model. The default of 7
-* cut the time points of a closed loop by a third, and the dither frequency and amplitude at u
-* moved by under 0.5%.
-set xtrtol=7
+* XSPICE lowers trtol to 1 for the whole circuit once it holds a code model. The truncation
+* error constant of second-order gear is 2.67 times the trapezoidal one, so 19 keeps the error
+* bound of the trapezoidal default of 7.
+set xtrtol=19
 
 * OPTIMUM
-dc vsweep 0.5 1.3 2m
+* 5 mV steps moved u_opt by 2 uV from 2 mV steps at tt and took 0.6 of their time
+dc vsweep 0.5 1.3 5m
 let jdc = v(metric_p) - v(metric_n)
 let slope = deriv(jdc)
 meas dc uopt when slope=0
@@ -106,6 +118,7 @@ end
 
 alterparam rlink = 1
 alterparam rsweep = 1e12
+set loaded = 1
 set unset_sides = 0
 set wr_singlescale
 set wr_vecnames
@@ -137,7 +150,14 @@ foreach side $side_words
   end
   foreach pass $passes
     alterparam divider = $divider_s
-    reset
+    if $loaded = 1
+      alter rlink = 1
+      alter rsweep = 1e12
+      alter vpreset = $&ustart
+      set loaded = 0
+    else
+      reset
+    end
     tran 1u 0.9m 0 2u
     let ref = v(xdut.ref)
     let metric = v(metric_p) - v(metric_n)
