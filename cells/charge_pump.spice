@@ -86,12 +86,16 @@ XMpreset_p hold preset_bar preset_end vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 
 * 60 to 90 us after the supply, and Cc couples 0.68 of that onto hold. Through 20 MOhm that put u
 * 0.37 V above vpreset. A transmission gate therefore ties hold to vpreset from the start of the
 * ramp until timer, charged by one 1 nA finger, passes an nfet threshold at about 0.33 ms (tt).
-* Nothing resets timer but the junctions of XMtimer, so after a short supply dip it can sit near
-* its threshold and the clamp would let go early.
 * 0.7 pF, about 0.3 ms to 0.45 V at 1 nA
 XCtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 * one reference finger
 XMtimer timer ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
+* XMrearm empties timer while the supply is down, so the clamp holds again after a dip. Its gate
+* and well are on vdd, so it conducts only once vdd falls a threshold below timer, and with the
+* supply up it is off and takes nothing from the 1 nA finger.
+* lvt at 2 x 0.35 um, because a standard pfet passes only 1 pA at 0.1 V at ss, 0 C (this one
+* 270 pA), and a narrower one left 15 to 21 mV on timer after 10 ms off at ss_cold
+XMrearm vss vdd timer vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * early is high until the timer nfet sinks more than one 1 nA finger, and follows the ramp on 50 fF
 XMearly_n early timer vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMearly_p early ibias vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=2 ad=0.70 as=0.70 pd=5.38 ps=5.38
