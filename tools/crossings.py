@@ -24,7 +24,9 @@ CROSSINGS = [
 # bench, whether its sampled rows are left out, rows that it must give
 BENCHES = [
     ("oscillator", False, ["frequency", "frequency_margin", "oscillator_startup", "dither_amplitude",
-                       "reference_phase", "dither_second_harmonic", "power_up_excursion"]),
+                       "reference_phase", "dither_second_harmonic"]),
+    ("power_up", False, ["power_up_excursion"]),
+    ("power_cycle", False, ["power_cycle_excursion"]),
     ("j1_reach", False, ["j1_reach", "j1_reach_divider"]),
     ("dither_purity", False, ["dither_purity"]),
     ("lowpass_tune", False, ["lowpass_tune_purity"]),
