@@ -129,7 +129,9 @@ table keeps the failing case, its severity, the fix and the bench or run that no
      - minor
      - A start-up branch in the buffer holds the output pfet off until the bias line carries current.
        A timed clamp in the charge pump ties hold to vpreset for the first 0.3 to 0.45 ms.
-     - ``oscillator`` at every corner (project row power_up_excursion, at most 300 mV above vpreset).
+     - ``power_up`` at every corner with vpreset at 0.65, 0.9 and 1.15 V (project row
+       power_up_excursion, at most 300 mV above vpreset), and ``power_cycle`` after a 10 ms supply
+       dip (project row power_cycle_excursion).
    * - F6
      - The multiplier's preset port drove nothing.
      - minor

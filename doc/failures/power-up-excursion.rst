@@ -33,8 +33,9 @@ Fixes:
   tt and 0.42 to 0.44 ms at ss_cold and ff_hot, after the follower's step and well before the
   dither period in which J1 is read. It costs 1 nA. The dither at hold starts only when it lets go,
   so the oscillator's start-up figure now reads 0.33 to 0.44 ms instead of 0.11 to 0.15 ms.
-  Nothing but its junctions discharges the timer, so after a short supply dip the clamp may let go
-  early. This case is not simulated.
+  After a supply dip the timer kept its charge and the clamp let go early. The timer is now
+  emptied while the supply is low, and the power_cycle testbench covers the case (see Start-up
+  clamp let go early after a supply dip).
 
 The oscillator bench with both fixes (schematic) gives this peak of u above vpreset from the start of
 the ramp to the release of preset, dither included:
@@ -51,3 +52,18 @@ In channel_lock at tt with both fixes (schematic), u peaked 103 mV above vpreset
 the lower start side and 71 mV on the upper side, and the loop locked within 8.5 and 10.3 mV. The
 buffer's phase margin at tt stayed at 75.4 degrees (69.3 at ss_cold), and the power at tt was
 1.46 uW with the buffer fix alone.
+
+The project row power_up_excursion now runs on a short testbench of its own, power_up, with the
+same circuit and supply ramp as the oscillator bench. It stops where the sequencer releases preset
+(0.8975 ms after the start of the ramp) and runs at vpreset of 0.65, 0.9 and 1.15 V at every
+corner, so the three settings do not rerun the whole oscillator deck. The oscillator bench still
+prints its own figure at 0.65 V, which no row reads. With the timer re-arm in place, power_up gives
+(schematic, ``signoff sim signoff/drawtune.toml power_up --corner tt``, then ss_cold and ff_hot):
+
+=======  =============  =============  ==============
+Corner   vpreset 0.65   vpreset 0.9    vpreset 1.15
+=======  =============  =============  ==============
+tt       132.1 mV       117.1 mV       171.9 mV
+ss_cold  151.6 mV       145.2 mV       104.2 mV
+ff_hot   101.4 mV       108.0 mV       143.0 mV
+=======  =============  =============  ==============
