@@ -4,7 +4,8 @@
 prerun: the first harmonic of the metric over the last dither period before a given time, and the
 divider ratio that scales it to the target. start: J1 of a closed loop halted just after preset
 falls, whether it is on target, and the divider for another start. closed: u_start_mv, j1_start_mv
-and err_mv. lock time: when u, averaged over a dither period, enters the band around the optimum
+and err_mv. start and closed fail on a second rising reference edge within one dither period after
+start-up. lock time: when u, averaged over a dither period, enters the band around the optimum
 for good.
 oscillator: frequency, start-up, dither at u with its harmonics, the peak of u before preset is
 released and the lag of every phase code. trips: the path
@@ -180,6 +181,42 @@ def prerun(path, target, vdd, end, divider=1.0, previous=None):
 # a closed loop judges its error only where its own J1 is this close to the target
 J1_TOLERANCE = 0.03
 
+# REFERENCE EDGES
+# The traces start at time zero with the supply ramp, and the ring reaches its full swing by about
+# 0.48 ms at every corner and mismatch sample, so reference edges are judged from 0.5 ms on.
+STARTUP_END = 0.5e-3
+
+
+def reference_period(trace, vdd, begin=STARTUP_END):
+    """Dither period from the rising reference edges after start-up, failing on a false edge.
+
+    The period is the median spacing of the edges. It must agree with the dither at u over the
+    preset interval, so that a reference that chatters in every period is not taken for a fast
+    one. Any second edge within a period leaves a spacing of half a period or less.
+    """
+    level = vdd / 2
+    time = trace["time"]
+    edges = crossings(time, trace["ref"], level, rising=True)
+    edges = edges[edges >= begin]
+    if len(edges) < 3:
+        raise ValueError(f"fewer than three rising reference edges after {1e3 * begin:g} ms")
+    gaps = numpy.diff(edges)
+    period = float(numpy.median(gaps))
+
+    first, last = dither_period(time, trace["u"], release_time(trace, level), 4e-4)
+    if abs(period / (last - first) - 1) > 0.1:
+        raise ValueError(f"rising reference edges come every {1e6 * period:.2f} us after start-up, "
+                         f"but the dither at u has a period of {1e6 * (last - first):.2f} us")
+
+    short = numpy.nonzero(gaps < 0.75 * period)[0]
+    if len(short):
+        extra = edges[short[0] + 1]
+        raise ValueError(f"false reference edge: a rising edge at {1e3 * extra:.5f} ms follows the one "
+                         f"before by {1e6 * gaps[short[0]]:.2f} us, within one dither period of "
+                         f"{1e6 * period:.2f} us (spacings under 3/4 of a period after start-up: "
+                         f"{len(short)} of {len(gaps)})")
+    return period
+
 
 def start_harmonic(trace, vdd):
     """J1 and the mean of u over the last reference period before preset falls."""
@@ -201,6 +238,7 @@ def start(path, target, vdd, divider, previous=None):
     interval, so the closed loop checks its own start.
     """
     trace = read_trace(path, ["preset", "ref", "metric", "u"])
+    reference_period(trace, vdd)
     j1, _ = start_harmonic(trace, vdd)
     if j1 <= 0:
         raise ValueError("no metric first harmonic")
@@ -210,6 +248,7 @@ def start(path, target, vdd, divider, previous=None):
 def closed(path, target, vdd, optimum, end):
     trace = read_trace(path, ["preset", "ref", "metric", "u"])
     level = vdd / 2
+    reference_period(trace, vdd)
     j1, u_start = start_harmonic(trace, vdd)
     if trace["time"][-1] < end:
         raise ValueError("the run ends before the judging time")

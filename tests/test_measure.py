@@ -112,6 +112,96 @@ def test_no_error_when_j1_is_off_target(tmp_path):
     assert result["j1_start_mv"] == pytest.approx(47, rel=0.003)
 
 
+# FALSE REFERENCE EDGES
+
+def with_pulse(columns, time, begin, width, level):
+    """ref forced to level from begin for width: a dip in a high phase or a pulse in a low one."""
+    inside = (time >= begin) & (time < begin + width)
+    columns["ref"] = numpy.where(inside, level, columns["ref"])
+    return columns
+
+
+def test_reference_period_of_a_clean_trace():
+    time, columns = channel_trace(end=1.2e-3)
+    columns["time"] = time
+    assert measure.reference_period(columns, VDD) == pytest.approx(PERIOD, rel=1e-3)
+
+
+def test_clean_closed_loop_keeps_its_figures(tmp_path):
+    path = tmp_path / "closed.txt"
+    write_trace(path, *channel_trace(end=5.02e-3, u_after=0.9))
+    result = measure.closed(str(path), 0.05, VDD, 0.886, 5.01e-3)
+    assert result["err_mv"] == pytest.approx(14, abs=0.5)
+    assert result["u_start_mv"] == pytest.approx(640, abs=0.5)
+
+
+@pytest.mark.parametrize("instant", [0.7015e-3, 4.0015e-3])
+def test_extra_edge_two_microseconds_after_a_real_one_fails(tmp_path, instant):
+    # the real edge rises at a multiple of 100 us, and a 0.5 us dip 1.5 us later gives a second
+    # rising edge 2 us after it, before preset falls or late in the closed loop
+    path = tmp_path / "closed.txt"
+    time, columns = channel_trace(end=5.02e-3)
+    write_trace(path, time, with_pulse(columns, time, instant, 0.5e-6, 0.0))
+    with pytest.raises(ValueError, match="false reference edge"):
+        measure.closed(str(path), 0.05, VDD, 0.886, 5.01e-3)
+
+
+def test_extra_edge_in_the_low_phase_fails(tmp_path):
+    path = tmp_path / "closed.txt"
+    time, columns = channel_trace(end=1.2e-3)
+    write_trace(path, time, with_pulse(columns, time, 0.77e-3, 2e-6, VDD))
+    with pytest.raises(ValueError, match="false reference edge"):
+        measure.closed(str(path), 0.05, VDD, 0.886, 1.15e-3)
+
+
+def test_extra_edge_in_a_start_fails(tmp_path):
+    path = tmp_path / "start.txt"
+    time, columns = channel_trace(release=0.8475e-3, end=0.87e-3, j1=0.05)
+    write_trace(path, time, with_pulse(columns, time, 0.6015e-3, 0.5e-6, 0.0))
+    with pytest.raises(ValueError, match="false reference edge"):
+        measure.start(str(path), 0.05, VDD, 0.8)
+
+
+def test_extra_edge_during_start_up_is_not_judged(tmp_path):
+    path = tmp_path / "closed.txt"
+    time, columns = channel_trace(end=1.2e-3)
+    write_trace(path, time, with_pulse(columns, time, 0.3015e-3, 0.5e-6, 0.0))
+    assert measure.closed(str(path), 0.05, VDD, 0.886, 1.15e-3)["err_mv"] == pytest.approx(14, abs=0.5)
+
+
+def test_reference_chattering_in_every_period_fails(tmp_path):
+    # three extra edges each period make the median spacing 2 us, far from the dither at u
+    path = tmp_path / "closed.txt"
+    time, columns = channel_trace(end=1.2e-3)
+    for period in range(1, 12):
+        for extra in range(3):
+            with_pulse(columns, time, period * PERIOD + (1.5 + 2 * extra) * 1e-6, 0.5e-6, 0.0)
+    write_trace(path, time, columns)
+    with pytest.raises(ValueError, match="dither at u"):
+        measure.closed(str(path), 0.05, VDD, 0.886, 1.15e-3)
+
+
+def test_reference_stopped_after_start_up_fails(tmp_path):
+    path = tmp_path / "closed.txt"
+    time, columns = channel_trace(end=1.2e-3)
+    columns["ref"] = numpy.where(time > 0.55e-3, 0.0, columns["ref"])
+    write_trace(path, time, columns)
+    with pytest.raises(ValueError):
+        measure.closed(str(path), 0.05, VDD, 0.886, 1.15e-3)
+
+
+def test_false_edge_exits_non_zero_with_its_reason(tmp_path):
+    path = tmp_path / "closed.txt"
+    time, columns = channel_trace(end=1.2e-3)
+    write_trace(path, time, with_pulse(columns, time, 0.7015e-3, 0.5e-6, 0.0))
+    command = [sys.executable, os.path.join(ROOT, "benches", "measure.py"), "closed", str(path),
+               "0.05", str(VDD), "0.886", "1.15e-3"]
+    run = subprocess.run(command, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "false reference edge" in run.stderr
+    assert "by 1.80 us, within one dither period of 100.00 us" in run.stderr
+
+
 # GARBLED OR MISSING INPUT
 
 def test_missing_vector_fails(tmp_path):
@@ -526,6 +616,7 @@ def test_decisions_cut_short_fail(tmp_path):
 @pytest.mark.parametrize("arguments", [
     ["trips", "{path}", "1.8", "1e-3", "5e-3"],
     ["start", "{path}", "0.05", "1.8", "0.8", "{path}.out"],
+    ["closed", "{path}", "0.05", "1.8", "0.886", "1.15e-3"],
     ["oscillator", "{path}", "1.8", "0.65", "10e-6", "0.51e-3", "1.21e-3", "0.4e-3", "3.81e-3"],
 ])
 def test_garbled_trace_exits_non_zero(tmp_path, arguments):
