@@ -6,7 +6,7 @@ KIT_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid rtl gds layout_plot sim crossings offset-breakdown model-records power-blocks flow datasheet test clean
+.PHONY: all gmid rtl gds layout_plot sim lock-plot crossings offset-breakdown model-records power-blocks flow datasheet test clean
 
 all: gmid rtl gds
 
@@ -56,7 +56,15 @@ layout_plot: build/gds/comparator.gds
 # MAIN JOB
 sim: rtl gds
 	signoff sim signoff/drawtune.toml channel_lock --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/drawtune.sim.channel_lock/spec/channel_lock/tt doc/lock_tt.png
+	$(PYTHON) tools/plot_lock.py build/signoff/drawtune.sim.channel_lock/spec/channel_lock/tt build/lock_tt.png \
+	  --run "single-bench signoff sim"
+
+# LOCK PLOT
+# doc/lock_tt.png from channel_lock at tt of a whole signoff run in RUN_FOLDER, named by RUN in the title
+RUN_FOLDER ?= build/signoff/drawtune
+lock-plot:
+	@test "$(origin RUN)" != "file" || (echo "name the run: make lock-plot RUN=\"...\""; false)
+	$(PYTHON) tools/plot_lock.py $(RUN_FOLDER)/spec/channel_lock/tt doc/lock_tt.png --run "$(RUN)"
 
 # CROSSED CORNERS
 # short block benches at the crossed corners, outside CI

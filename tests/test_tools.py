@@ -1,5 +1,6 @@
 import csv
 import os
+import shutil
 import sys
 
 import pytest
@@ -10,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import gates_to_spice  # noqa: E402
 import gmid  # noqa: E402
 import gmid_lookup  # noqa: E402
+import plot_lock  # noqa: E402
 
 KIT_ORDERS = {
     "sky130_fd_sc_hd__nand2_1": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
@@ -160,3 +162,63 @@ def test_gate_netlist_with_an_open_pin_fails():
 def test_garbled_gate_netlist_fails():
     with pytest.raises(ValueError):
         gates_to_spice.to_spice("module broken(a);", KIT_ORDERS, "sample_gates")
+
+
+# LOCK PLOT
+
+LOCK_RUN = os.path.join(ROOT, "tests", "cases", "lock_run")
+
+
+def lock_folder(tmp_path):
+    folder = tmp_path / "tt"
+    shutil.copytree(LOCK_RUN, folder)
+    return folder
+
+
+def test_lock_plot_names_each_netlist():
+    extracted, schematic = plot_lock.netlists(os.path.join(LOCK_RUN, "cells.spice"))
+    assert extracted == ["comparator"]
+    assert schematic == ["bias", "oscillator"]
+
+
+def test_lock_plot_title_follows_the_run(tmp_path):
+    folder = lock_folder(tmp_path)
+    heading = plot_lock.title(str(folder), "run of abc1234")
+    assert heading.startswith("drawtune lock at tt, 1.8 V, 27 C, run of abc1234\n")
+    assert "comparator from extracted layout, bias and oscillator from schematic" in heading.replace("\n", " ")
+    cells = (folder / "cells.spice").read_text()
+    cells = cells.replace("* comparator, extracted by Magic", "* comparator")
+    cells = cells.replace("* oscillator", "* oscillator, extracted by Magic")
+    (folder / "cells.spice").write_text(cells)
+    heading = plot_lock.title(str(folder), "")
+    assert "oscillator from extracted layout, bias and comparator from schematic" in heading.replace("\n", " ")
+
+
+def test_lock_plot_writes_its_picture(tmp_path):
+    output = tmp_path / "plots" / "lock_tt.png"
+    assert plot_lock.main([LOCK_RUN, str(output), "--run", "fixture"]) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("name", ["cells.spice", "run.sp", "run.log", "closed_side1.txt"])
+def test_lock_plot_with_a_missing_file_fails(tmp_path, name):
+    folder = lock_folder(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(SystemExit):
+        plot_lock.main([str(folder), str(tmp_path / "lock.png")])
+    assert not (tmp_path / "lock.png").exists()
+
+
+def test_lock_plot_of_an_unnamed_subcircuit_fails(tmp_path):
+    folder = lock_folder(tmp_path)
+    cells = (folder / "cells.spice").read_text().replace("* bias\n", "")
+    (folder / "cells.spice").write_text(cells)
+    with pytest.raises(SystemExit):
+        plot_lock.main([str(folder), str(tmp_path / "lock.png")])
+
+
+def test_lock_plot_of_a_garbled_trace_fails(tmp_path):
+    folder = lock_folder(tmp_path)
+    (folder / "closed_side-1.txt").write_text(" time u\n0 0.65\n1e-6 x\n2e-6\n")
+    with pytest.raises(ValueError):
+        plot_lock.main([str(folder), str(tmp_path / "lock.png")])

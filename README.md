@@ -155,7 +155,8 @@ takes about six Newton iterations a time point, even with the logic held in rese
 |---|---|
 | `make all` | Builds the gm/ID tables, the sequencer models and the comparator's GDS (build/gds/comparator.gds) |
 | `make layout_plot` | Draws doc/comparator_layout.png from the comparator's GDS |
-| `make sim` | Builds the sequencer models, runs the closed-loop lock at tt (bench channel_lock) and plots u against time into doc/lock_tt.png |
+| `make sim` | Builds the sequencer models, runs the closed-loop lock at tt (bench channel_lock) and plots u against time into build/lock_tt.png, titled with the netlist of each block as the run used it |
+| `make lock-plot RUN="..."` | Plots u against time into doc/lock_tt.png from channel_lock at tt of the whole signoff run in build/signoff/drawtune (or RUN_FOLDER), with RUN naming that run in the title |
 | `make offset-breakdown` | Runs the path offset bench with mismatch in the multiplier, the lowpass or the comparator alone, 10 samples each at tt (tools/offset_breakdown.toml, outside CI); doc/path_offset_breakdown.rst records the figures |
 | `make crossings` | Runs each block's shortest bench once at six crossed corners of process, supply, temperature and poly and MIM spread (tools/crossings.toml, outside CI) and writes doc/crossings.rst. It fails when a run crashes or leaves a figure out |
 | `make model-records` | Runs the model bench's block decks at each corner (tools/model_records.toml, outside CI), then the model alone over start offset, start J1 and gain code, and writes doc/model_records.rst |
