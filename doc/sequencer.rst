@@ -65,4 +65,28 @@ Verification
   violations.
 - The planted logic fault (tests/faults) must be caught by ``sequencer_bench``.
 
-The figures are in the datasheet.
+Layout figures
+--------------
+
+The flow repairs hold at both corners to HOLD_SLACK_MARGIN = 0.35 ns (flow/config.mk), so that the
+routed block keeps at least 0.3 ns of hold slack with the 5% derate at the fast corner. Routing
+moved the fast corner's hold slack by under 10 ps from that margin. The figures below come from
+``make flow`` and ``signoff sim signoff/drawtune.toml sequencer_flow``, which gave the same
+figures, before and after the margin was raised from 0.1 ns. The datasheet's figures come from the
+sign-off run of revision a5d29cb, with the margin at 0.1 ns.
+
+=================================== ================ =================
+Figure                              Margin 0.1 ns    Margin 0.35 ns
+=================================== ================ =================
+Setup slack, slow corner            1247.88 ns       1246.23 ns
+Setup slack, fast corner            1249.35 ns       1248.80 ns
+Hold slack, slow corner             0.249 ns         1.107 ns
+Hold slack, fast corner             0.096 ns         0.356 ns
+Routing and antenna violations      0                0
+Timing repair buffers               30               65
+Cells, taps included                169              204
+=================================== ================ =================
+
+Hold repair puts delay cells on the input paths, whose minimum input delay is 0. The worst setup
+path runs from phase_sel[1] to the register of sel[0] through two of them, and the higher margin
+took 1.65 ns more of its 1250 ns port budget.

@@ -24,7 +24,8 @@ export PLACE_DENSITY = 0.5
 export SKIP_CTS_REPAIR_TIMING = 1
 export DRAWTUNE_SDC = $(SDC_FILE)
 export POST_CTS_TCL = $(DRAWTUNE_FLOW)/post_cts.tcl
-export HOLD_SLACK_MARGIN = 0.1
+# Hold is repaired to 0.35 ns, so the routed block keeps 0.3 ns at the fast corner with the derate.
+export HOLD_SLACK_MARGIN = 0.35
 
 # Plain buffers at the ports (the flow's own choice here was a delay cell).
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
