@@ -11,16 +11,24 @@ iref ref_supply iref 100n
 xbias vdd 0 iref ib_osc ib_mul ib_lpf ib_cmp ib_cp ib_buf bias
 
 * INPUT RAMPS
-* The lowpass output is taken as 0.9 V common mode behind 200 kOhm and 1 pF.
 * Raw ramp from 0.1 to 1.7 ms with every switch idle, then the slots run from 2 ms and the
-* residual ramp moves 0.125 mV a decision from 2.3 ms.
-vdiff diff 0 PWL(0 0 0.1m -10m 0.9m 10m 1.7m -10m 2.0m -4m 2.3m -4m 3.9m 4m 5.5m -4m)
+* residual ramp moves 0.5 mV a decision from 2.3 ms. The residual ramp spans +-8 mV because the
+* up trip lies near -7 mV at ff_hot.
+vdiff diff 0 PWL(0 0 0.1m -10m 0.9m 10m 1.7m -10m 2.0m -8m 2.3m -8m 3.9m 8m 5.5m -8m)
 ecm_p source_p 0 vol = '0.9 + v(diff) / 2'
 ecm_n source_n 0 vol = '0.9 - v(diff) / 2'
-rsource_p source_p in_p 200k
-rsource_n source_n in_n 200k
-cfilter_p in_p 0 1p
-cfilter_n in_n 0 1p
+
+* LOWPASS OUTPUT IMPEDANCE
+* 48 MOhm and 170 fF a side, as the lowpass output drives the comparator in the channel (8 us).
+* The charge that the input switches move at every auto-zero edge then stays on in_p and in_n
+* as long as in the channel. The trips are read on diff, ahead of this impedance, so that charge
+* counts in the residual. The ramps run 25 and 10 uV/us, so the delay of about 15 us
+* shifts the up and down trips by about 0.4 and 0.15 mV in opposite directions, and their mean
+* cancels it.
+rsource_p source_p in_p 48Meg
+rsource_n source_n in_n 48Meg
+cfilter_p in_p 0 170f
+cfilter_n in_n 0 170f
 
 * SLOT CLOCKS
 * S0 az and az_clamp, S1 az, S2 idle, S3 strobe, 12.5 us a slot
@@ -41,11 +49,11 @@ xload dec 0 0 vdd vdd dec_logic sky130_fd_sc_hd__buf_1
 * KLU solves the sparse matrix instead of ngspice's own solver
 .option klu
 
-.save v(in_p) v(in_n) v(dec) v(xcmp.out_p) v(xcmp.out_n) v(vdd)
+.save v(diff) v(dec) v(xcmp.out_p) v(xcmp.out_n) v(vdd)
 .control
 option noinit
 tran 1u 5.5m
-let input = v(in_p) - v(in_n)
+let input = v(diff)
 let preamp = v(xcmp.out_p) - v(xcmp.out_n)
 let half = v(vdd)[0] / 2
 

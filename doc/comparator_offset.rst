@@ -141,3 +141,72 @@ by, since the drawn fingers take draws of their own.
 The path_offset row holds on the extraction, but only just: its low end is 0.02 mV inside the
 specification's 1.5 mV. The sample mean is -0.2 mV, most of it the drawn coupling of az and az_bar
 onto the comparator inputs, so that coupling is the first thing to remove next.
+
+Source impedance
+----------------
+
+In the channel the lowpass output drives the comparator from about 48 MOhm and 170 fF a side, a
+time constant of 8 us. comparator_offset used to drive it from 200 kOhm and 1 pF and read its trips
+at the comparator pins. The charge that the input switches move onto in_p and in_n at each
+auto-zero edge then drained within a microsecond, and what was left was taken as part of the
+input. The bench now feeds each side through 48 MOhm and 170 fF and reads its trips on the source
+voltage ahead of them, so that charge counts in the residual.
+
+A probe of the new bench at tt without mismatch shows the kicks on in_p against in_n. They are
+about 2.6 mV when az rises, 0.6 mV when az_clamp falls and 0.9 mV when az falls, each decaying with
+about 12 us, and about 0.8 mV is still there at the strobe. The trips also depend on the decision
+before them. The up trip lies 1.2 mV below the down trip at tt and 4.6 mV below it at ff_hot. The
+residual is the mean of the two.
+
+We checked the ramps against the larger source impedance:
+
+- Delay. The source adds about 15 us of delay, and the raw trips moved apart from 0.33 to 1.07 mV
+  at tt. raw_mv less residual_mv, the preamp's own offset, stayed within 0.003 mV at the three
+  corners, so the mean of the up and down ramps still cancels the delay.
+- Span. With the old residual ramp of +-4 mV, the up trip at ff_hot fell on the first decision of
+  the ramp (-3.8 mV), so the span cut it off. The residual ramp now spans +-8 mV in the same 1.6 ms
+  each way, 0.5 mV a decision. Over 20 mismatch samples at tt the up trips lay between -5.1 and
+  -0.1 mV.
+- Resolution. A scratch run with the ramp at a quarter of the bench's rate (+-4 mV, 3.2 ms each
+  way, 0.125 mV a decision) gave -2.57 mV at tt, against -2.54 mV from the bench.
+- Run time. The old and the new deck run side by side at tt, one thread each, took 22.2 and 23.7 s
+  of CPU. The new 20-sample run took 468 s of CPU.
+
+Every figure below comes from the extracted comparator (its layout key in the channel
+configuration), with the bias and the kit buffers from their schematics. The single corners were
+run with ``signoff sim signoff/drawtune.toml comparator_offset --corner CORNER --samples 0`` and
+the samples with ``signoff sim signoff/drawtune.toml comparator_offset --corner tt --samples 20``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (extracted)
+     - 200 kOhm and 1 pF, +-4 mV
+     - 48 MOhm and 170 fF, +-8 mV
+   * - raw_mv and residual_mv at tt (mV)
+     - 0.195, 0.195
+     - -2.541, -2.541
+   * - raw_mv and residual_mv at ss_cold (mV)
+     - 0.049, 0.049
+     - -1.532, -1.532
+   * - raw_mv and residual_mv at ff_hot (mV)
+     - 0.704, 0.704
+     - -4.812, -4.809
+   * - raw sigma, 20 samples at tt (mV)
+     - 2.87
+     - 2.94
+   * - residual sigma, 20 samples at tt (mV)
+     - 1.00
+     - 1.11
+   * - residual mean, 20 samples at tt (mV)
+     - not recorded
+     - -2.76
+
+In the old ff_hot run the down trip (1.18 mV) lay above the up trip (0.23 mV).
+
+The model bench takes its comparator offset V_res from this bench. With the new bench, its lock
+time error was 3.429% at tt and 6.466% at ff_hot (``signoff sim signoff/drawtune.toml model
+--corner tt``, and ff_hot), the same as in the sign-off run of revision a5d29cb. Referred to the
+metric's first harmonic through the path gain, -2.5 mV at the comparator is about 0.1 mV. The
+path_offset bench, which drives the comparator from the lowpass itself, was not run again, because
+this change touches only the comparator offset bench.
