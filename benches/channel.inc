@@ -2,7 +2,6 @@
 
 .include cells/drawtune.spice
 .include benches/plant.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vstart=0.65 divider=1 running=1
 .csparam jtarget_v = {jtarget}

@@ -1,7 +1,6 @@
 comparator decisions at plus and minus 1 mV after auto-zero
 
 .include cells/comparator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND BIAS
 * 10 nA, one unit of the bias block

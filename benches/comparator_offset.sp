@@ -2,7 +2,6 @@ comparator input offset with and without auto-zero, found by ramps up and down
 
 .include cells/bias.spice
 .include cells/comparator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

@@ -2,7 +2,6 @@
 .include cells/oscillator.spice
 .include cells/charge_pump.spice
 .include cells/buffer.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SCHEDULE
 * sel0 runs with preset asserted until settled, then every other code for one window. preset is

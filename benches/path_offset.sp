@@ -4,7 +4,6 @@
 .include cells/multiplier.spice
 .include cells/lowpass.spice
 .include cells/comparator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * PATH
 Xmul vdd 0 ib_mul metric_p metric_n ref refb product_p product_n multiplier

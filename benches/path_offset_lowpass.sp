@@ -4,7 +4,6 @@
 .include cells/multiplier.spice
 .include cells/lowpass.spice
 .include cells/comparator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/quiet.inc
 
 * PATH

@@ -3,7 +3,6 @@
 .include cells/drawtune.spice
 .include benches/plant.spice
 .include build/rtl/sequencer_gates.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .csparam vdd_v = {vdd}
 

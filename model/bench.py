@@ -41,7 +41,6 @@ def adapt(text, header, netlist, title=True):
         if include:
             line = line.replace(include.group(1), str(ROOT / include.group(1))
                                 if not include.group(1).startswith("/") else include.group(1))
-        line = line.replace("/opt/pdk/", os.environ.get("PDK_ROOT", "/opt/pdk").rstrip("/") + "/")
         line = line.replace("$ROOT", str(ROOT))
         lines.append(line)
     return "\n".join(lines) + "\n"

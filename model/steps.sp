@@ -4,7 +4,6 @@
 .include cells/charge_pump.spice
 .include cells/buffer.spice
 .include benches/plant.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vstart=0.65
 
