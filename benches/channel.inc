@@ -2,7 +2,6 @@
 
 .include cells/drawtune.spice
 .include benches/plant.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The circuit loads as the first pre-run needs it (logic held in reset, the deck's own divider), so
 * the sweep and that pre-run share one load.
