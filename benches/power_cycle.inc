@@ -2,7 +2,6 @@
 .include cells/oscillator.spice
 .include cells/charge_pump.spice
 .include cells/buffer.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SCHEDULE
 * Every ramp takes 10 us. With cycles = 2 the supply and the reference fall after on, stay at zero
