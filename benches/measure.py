@@ -7,14 +7,19 @@ falls, whether it is on target, and the divider for another start. closed: u_sta
 and err_mv. lock time: when u, averaged over a dither period, enters the band around the optimum
 for good.
 oscillator: frequency, start-up, dither at u with its harmonics, the peak of u before preset is
-released and the lag of every phase code. trips: the path
-offset from the decisions on a rising and a falling tone ramp.
+released and the lag of every phase code. search: the next tone amplitude of the path offset
+search, and the path offset once it is done.
 """
 import argparse
 import math
+import os
 import sys
 
-import numpy
+# One BLAS thread: numpy's OpenBLAS starts a thread on every core when it is imported, which tripled
+# the CPU time of a call. The path offset bench calls this script up to eleven times a run.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy  # noqa: E402
 
 
 def read_trace(path, names):
@@ -407,39 +412,132 @@ def oscillator(path, vdd, vpreset, ramp_end, steady, settled, window, released=N
 
 # PATH OFFSET
 
-def trip_points(path, vdd, start, turn):
-    """Tone amplitude at the first flip of the decision on the rising and on the falling ramp.
+# A decision may contradict its own bracket by this much amplitude before the search fails. Near a
+# trip the decisions of one half go either way from one strobe to the next, up to about 0.2 mV away
+# at tt, while 10 mV at the comparator input is about 0.5 mV of tone away from a trip.
+SEARCH_MARGIN = 0.25e-3
+AMPLITUDE_TOLERANCE = 5e-6
 
-    The decision is read where the logic registers it, at each falling edge of strobe. Flips are
-    taken from start on, up from 0 to 1 before turn and down from 1 to 0 after it.
+
+def strobe_decisions(path, vdd):
+    """Decisions where the logic registers them, at each falling edge of strobe.
+
+    Returns the end of the trace, the edge times, the decisions, the tone amplitude at each edge and
+    whether ref was high in the middle of the strobe pulse.
     """
-    trace = read_trace(path, ["dec", "ramp", "strobe"])
+    trace = read_trace(path, ["dec", "amplitude", "strobe", "ref"])
     time = trace["time"]
-    if time[-1] <= turn:
-        raise ValueError("the run ends before the ramp turns")
-    instants = crossings(time, trace["strobe"], vdd / 2, rising=False)
-    if len(instants) < 2:
+    level = vdd / 2
+    rises = crossings(time, trace["strobe"], level, rising=True)
+    falls = crossings(time, trace["strobe"], level, rising=False)
+    if len(rises) == 0:
         raise ValueError("no strobe edges")
-    decisions = numpy.interp(instants, time, trace["dec"]) > vdd / 2
-    ramp = numpy.interp(instants, time, trace["ramp"])
-    up = down = None
-    for index in range(1, len(instants)):
-        if instants[index] <= start:
-            continue
-        before, after = decisions[index - 1], decisions[index]
-        if up is None and instants[index] < turn and not before and after:
-            up = ramp[index]
-        if down is None and instants[index] > turn and before and not after:
-            down = ramp[index]
-    if up is None or down is None:
-        raise ValueError("the decision did not flip on both ramps")
-    return up, down
+    falls = falls[falls > rises[0]]
+    if len(falls) < 2:
+        raise ValueError("fewer than two strobe pulses")
+    middles = 0.5 * (rises[numpy.searchsorted(rises, falls) - 1] + falls)
+    decisions = numpy.interp(falls, time, trace["dec"]) > level
+    amplitudes = numpy.interp(falls, time, trace["amplitude"])
+    high = numpy.interp(middles, time, trace["ref"]) > level
+    return time[-1], falls, decisions, amplitudes, high
 
 
-def trips(path, vdd, start, turn):
-    """Path offset as the mean of the two trip amplitudes, and their spread, in mV."""
-    up, down = trip_points(path, vdd, start, turn)
-    return {"offset_mv": 500 * (up + down), "trip_spread_mv": 500 * (up - down)}
+def hold_after(jump, longest):
+    """Hold after the tone amplitude moves by jump.
+
+    The longest hold from 0.6 mV up, and 50 us (one strobe period) less for each halving of the
+    jump below that, three at most.
+    """
+    shorter, limit = 0, 0.6e-3
+    while shorter < 3 and jump < limit:
+        shorter, limit = shorter + 1, limit / 2
+    return longest - shorter * 50e-6
+
+
+def next_amplitude(brackets, last, final):
+    """Middle of the open bracket nearest the last amplitude, the lower one on a tie; None when all are closed."""
+    middles = sorted((abs(0.5 * (bottom + top) - last), 0.5 * (bottom + top))
+                     for bottom, top, _, _ in brackets.values() if top - bottom > final * (1 + 1e-6))
+    return middles[0][1] if middles else None
+
+
+def narrow(brackets, number, amplitude, decided):
+    """Narrow every bracket that holds the amplitude by its half's decision (True for 1).
+
+    A bracket is [bottom, top, bottom decided, top decided]. A decision outside its bracket must agree
+    with it within SEARCH_MARGIN.
+    """
+    for name, decision in decided.items():
+        bracket = brackets[name]
+        if bracket[0] < amplitude < bracket[1]:
+            if decision:
+                bracket[1], bracket[3] = amplitude, True
+            else:
+                bracket[0], bracket[2] = amplitude, True
+        elif ((decision and amplitude < bracket[0] - SEARCH_MARGIN)
+              or (not decision and amplitude > bracket[1] + SEARCH_MARGIN)):
+            raise ValueError(f"hold {number} decided {int(decision)} with ref {name} at {1e3 * amplitude:.4f} mV, "
+                             f"outside its bracket {1e3 * bracket[0]:.4f} to {1e3 * bracket[1]:.4f} mV")
+
+
+def hold_decisions(falls, decisions, amplitudes, high, number, stop):
+    """The last two decisions before stop and the amplitude held for both.
+
+    They must lie one strobe period apart, one taken with ref high and one with ref low.
+    """
+    period = numpy.median(numpy.diff(falls))
+    last = numpy.searchsorted(falls, stop, side="right") - 1
+    if last < 1 or stop - falls[last] > period or abs(falls[last] - falls[last - 1] - period) > 0.1 * period:
+        raise ValueError(f"hold {number} has no two strobe pulses before its end")
+    if high[last] == high[last - 1]:
+        level = "high" if high[last] else "low"
+        raise ValueError(f"the last two decisions of hold {number} were both taken with ref {level}")
+    if abs(amplitudes[last] - amplitudes[last - 1]) > AMPLITUDE_TOLERANCE:
+        raise ValueError(f"the amplitude moved within the last strobe period of hold {number}")
+    decided = {("high" if high[index] else "low"): bool(decisions[index]) for index in (last - 1, last)}
+    return amplitudes[last], decided
+
+
+def offset_search(path, vdd, settle, longest, span, halvings):
+    """Successive-approximation search for the tone amplitude where each half's decision flips.
+
+    Decisions taken with ref high and with ref low trip at different amplitudes, so each half has
+    its own bracket from -span to span. The first hold sits at 0 until settle, and every later one
+    at the middle of an open bracket for hold_after its jump. The search replays every hold in the
+    trace. It returns the holds, the brackets, the amplitude and end of the next hold, and once both
+    brackets are closed, the trip of each half and the path offset, their mean, in mV.
+    """
+    end, falls, decisions, amplitudes, high = strobe_decisions(path, vdd)
+    if end < settle:
+        raise ValueError("the run ends before the first hold")
+    final = 2 * span / 2 ** halvings
+    brackets = {"high": [-span, span, False, False], "low": [-span, span, False, False]}
+    steps = []
+    amplitude, stop = 0.0, settle
+    while amplitude is not None and stop <= end:
+        number = len(steps) + 1
+        held, decided = hold_decisions(falls, decisions, amplitudes, high, number, stop)
+        if abs(held - amplitude) > AMPLITUDE_TOLERANCE:
+            raise ValueError(f"hold {number} held {1e3 * held:.4f} mV "
+                             f"where the search set {1e3 * amplitude:.4f} mV")
+        narrow(brackets, number, amplitude, decided)
+        steps.append((amplitude, decided))
+        following = next_amplitude(brackets, amplitude, final)
+        if following is not None:
+            stop += hold_after(abs(following - amplitude), longest)
+        amplitude = following
+    result = {"steps": steps, "brackets": brackets, "next": amplitude, "next_end": stop}
+    if amplitude is not None:
+        return result
+    trips = {}
+    for name, (bottom, top, below, above) in brackets.items():
+        if not (below and above):
+            raise ValueError(f"the decisions with ref {name} did not flip "
+                             f"between {-1e3 * span:g} and {1e3 * span:g} mV")
+        trips[name] = 0.5 * (bottom + top)
+    result["figures"] = {"offset_mv": 500 * (trips["high"] + trips["low"]),
+                         "trip_ref_high_mv": 1e3 * trips["high"], "trip_ref_low_mv": 1e3 * trips["low"]}
+    return result
 
 
 def main(argv=None):
@@ -475,11 +573,15 @@ def main(argv=None):
     third.add_argument("settled", type=float, help="end of sel0 with preset asserted")
     third.add_argument("window", type=float, help="length of every other code's interval")
     third.add_argument("released", type=float, nargs="?", help="end of sel0 after preset is released")
-    fourth = commands.add_parser("trips")
+    fourth = commands.add_parser("search")
     fourth.add_argument("trace")
     fourth.add_argument("vdd", type=float)
-    fourth.add_argument("start", type=float, help="start of the rising ramp")
-    fourth.add_argument("turn", type=float, help="turn of the ramp")
+    fourth.add_argument("settle", type=float, help="end of the first hold")
+    fourth.add_argument("hold", type=float, help="hold after a jump of 0.6 mV or more")
+    fourth.add_argument("span", type=float, help="largest trip amplitude searched, either sign")
+    fourth.add_argument("halvings", type=int, help="halvings of each bracket from twice the span")
+    fourth.add_argument("next_file",
+                        help="written with 1, the next amplitude and the end of its hold, or 0 when done")
     args = parser.parse_args(argv)
 
     if args.command == "prerun":
@@ -510,9 +612,21 @@ def main(argv=None):
             print(f"phase_error_deg = {value:.4f}")
         return 0
 
-    if args.command == "trips":
-        for name, value in trips(args.trace, args.vdd, args.start, args.turn).items():
-            print(f"{name} = {value:.5f}")
+    if args.command == "search":
+        if args.hold < 250e-6 or args.span <= 0 or args.halvings < 1:
+            parser.error("the hold must be 250 us or more and the span positive, with at least one halving")
+        result = offset_search(args.trace, args.vdd, args.settle, args.hold, args.span, args.halvings)
+        amplitude, decided = result["steps"][-1]
+        print(f"search: hold {len(result['steps'])} at {1e3 * amplitude:.5f} mV decided "
+              f"{int(decided['high'])} with ref high and {int(decided['low'])} with ref low")
+        with open(args.next_file, "w") as handle:
+            if result["next"] is None:
+                handle.write("0\n")
+            else:
+                handle.write(f"1\n{result['next']:.9g}\n{result['next_end']:.9g}\n")
+        if "figures" in result:
+            for name, value in result["figures"].items():
+                print(f"{name} = {value:.5f}")
         return 0
 
     if args.command == "start":

@@ -1,13 +1,22 @@
-* The tone amplitude ramps from -1.75 mV to +1.75 mV and back at 1.25 mV/ms, 0.0625 mV a
-* decision. The mean of the two trip amplitudes cancels the filter and decision delay. A sample
-* beyond about 1.6 mV gives no trip on one ramp and fails the run, so the span covers the bar.
-* A ramp twice as fast moved single samples by up to 0.16 mV, so the rate stays.
-* Device bypass cut a sample's CPU time by 28% on the schematic comparator and moved its offset by
-* two steps of its resolution (-0.094 to -0.031 mV, 0.031 mV a step).
-* KLU cut a sample's CPU time by a further 20% and moved its offset by one step of its resolution.
+* The tone amplitude is found by successive approximation in one transient. The decisions taken with
+* ref high and with ref low trip at different amplitudes, because the lowpass ripple at f_d reaches
+* them with opposite signs, so each has its own bracket from -1.75 to +1.75 mV, halved six times to
+* 0.055 mV. The offset is the mean of both trips. Each hold is judged by its last two decisions,
+* one of each half, and the next sets the middle of the open bracket nearest the last amplitude.
+* The first hold sits at 0 mV until 1.61 ms. The path's start-up from the supply ramp ends near
+* 1.25 ms at tt and 1.35 ms at ss_cold (the multiplier's coupling nodes), and a first hold ending
+* at 1.01 ms gave wrong first decisions.
+* A hold is 400 us after a jump of 0.6 mV or more and 50 us shorter for each halving of the jump
+* below that, down to 250 us. The path still holds 6 to 9% of a jump 230 us after it, and these
+* holds leave at most about 45 uV at the decisions read, the noise of that measurement.
 .option bypass=1 klu
 .param fd=10k vcm=0.9 rsource=2meg
+.param settle=1.61m hold=400u span=1.75m halvings=6
 .csparam vdd_v = {vdd}
+.csparam settle_v = {settle}
+.csparam hold_v = {hold}
+.csparam span_v = {span}
+.csparam halvings_v = {halvings}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -37,14 +46,17 @@ Xdref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_1
 Xdrefb refb_src 0 0 vdd vdd refb sky130_fd_sc_hd__buf_1
 
 * METRIC TONE
-* in phase with ref: the first harmonic of metric_p - metric_n is the ramp amplitude
-Vramp ramp 0 pwl(0 -1.75m 1m -1.75m 3.8m 1.75m 6.6m -1.75m)
-Bp tone_p 0 v = {vcm} + 0.5*v(ramp)*sin(2*pi*fd*time)
-Bn tone_n 0 v = {vcm} - 0.5*v(ramp)*sin(2*pi*fd*time)
+* in phase with ref: the first harmonic of metric_p - metric_n is the voltage of node amplitude
+* The search alters Vamp between holds. The 5 us RC gives each new amplitude a smooth edge.
+Vamp amplitude_set 0 0
+Ramp amplitude_set amplitude 1k
+Camp amplitude 0 5n
+Bp tone_p 0 v = {vcm} + 0.5*v(amplitude)*sin(2*pi*fd*time)
+Bn tone_n 0 v = {vcm} - 0.5*v(amplitude)*sin(2*pi*fd*time)
 Rp tone_p metric_p {rsource}
 Rn tone_n metric_n {rsource}
 
-.save v(dec) v(ramp) v(strobe)
+.save v(dec) v(amplitude) v(strobe) v(ref)
 
 .control
 set noaskquit
@@ -53,14 +65,53 @@ set wr_vecnames
 * traces for measure.py at 15 digits: at ff, 70 C with res and cap low a path offset run took
 * 10 fs steps at a slot edge, which 10 digits wrote as equal times
 set numdgt=15
-tran 1u 6.6m 0 2u
+set search_s = "$&vdd_v $&settle_v $&hold_v $&span_v $&halvings_v"
 
-* DECISIONS
-* read at every falling edge of strobe, where the logic registers them
-wrdata decisions.txt dec ramp strobe
-shell python3 $ROOT/benches/measure.py trips decisions.txt $&vdd_v 1e-3 3.8e-3
-if $shellstatus > 0
-  echo "error: the decision measurement failed"
+* SEARCH
+* measure.py replays the whole search from the trace at every hold and writes the next amplitude
+* and the end of its hold, so a hold that did not get its amplitude fails the run. Two brackets of
+* six halvings take at most eleven holds.
+let last_end = settle_v + (2*halvings_v - 2)*hold_v + 20u
+set stop_s = "$&settle_v"
+stop when time > $stop_s
+tran 1u $&last_end 0 2u
+set searching = 1
+repeat 24
+  wrdata decisions.txt dec amplitude strobe ref
+  shell python3 $ROOT/benches/measure.py search decisions.txt $search_s next.txt
+  if $shellstatus > 0
+    echo "error: the offset search failed"
+    quit 1
+  end
+  fopen handle next.txt
+  if $handle < 0
+    echo "error: no next amplitude from the offset search"
+    quit 1
+  end
+  fread going_s $handle length
+  if $length < 1
+    echo "error: no next amplitude from the offset search"
+    quit 1
+  end
+  if $going_s = 0
+    fclose $handle
+    set searching = 0
+    break
+  end
+  fread amplitude_s $handle length
+  fread stop_s $handle length
+  fclose $handle
+  if $length < 1
+    echo "error: no next amplitude from the offset search"
+    quit 1
+  end
+  alter vamp dc = $amplitude_s
+  delete all
+  stop when time > $stop_s
+  resume
+end
+if $searching = 1
+  echo "error: the offset search did not end"
   quit 1
 end
 .endc

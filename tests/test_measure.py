@@ -444,93 +444,189 @@ def test_oscillator_trace_without_ref_fails(tmp_path):
 
 # PATH OFFSET
 
-def decision_trace(offset, delay=0.0, end=9e-3, step=0.25e-6):
-    """dec, ramp and strobe of the path offset bench for a path with a known offset.
+SETTLE = 1.51e-3
+HOLD = 400e-6
+SPAN = 1.75e-3
+FINAL = 2 * SPAN / 2 ** 6
 
-    The decision taken in each S3 is the sign of the tone amplitude, less the offset, at the end of
-    that S3 and delay earlier. It appears when strobe rises and holds until the next rise.
+
+def search_trace(path, holds, trips, lag=0.0, step=0.5e-6, wrong=None, amplitude_error=0.0):
+    """dec, amplitude, strobe and ref of the path offset bench through the given holds.
+
+    holds lists the amplitude and end of each hold. The decision taken in each S3 is 1 where the
+    amplitude held lag earlier is above the trip of its half of ref ("high" or "low", ref taken in
+    the middle of the strobe pulse). It appears when strobe rises and holds until the next rise.
+    wrong inverts the decision of that strobe pulse, counted from the first.
     """
+    amplitudes = numpy.array([amplitude for amplitude, _ in holds]) + amplitude_error
+    ends = numpy.array([stop for _, stop in holds])
+    end = ends[-1] + 2e-6
     time = numpy.arange(0, end, step)
-    ramp = numpy.interp(time, [0, 1e-3, 5e-3, 9e-3], [-2.5e-3, -2.5e-3, 2.5e-3, -2.5e-3])
-    phase = (time - 87.5e-6) % 50e-6
-    strobe = numpy.where((time >= 87.5e-6) & (phase < 12.5e-6), VDD, 0.0)
+
+    def held(instants):
+        return amplitudes[numpy.minimum(numpy.searchsorted(ends, instants - 5e-6), len(ends) - 1)]
+
+    ref = numpy.where((time % 100e-6) < 50e-6, VDD, 0.0)
+    strobe = numpy.where((time >= 87.5e-6) & ((time - 87.5e-6) % 50e-6 < 12.5e-6), VDD, 0.0)
     rises = numpy.arange(87.5e-6, end, 50e-6)
-    judged = numpy.interp(rises + 12.5e-6 - delay, time, ramp) > offset
-    held = numpy.searchsorted(rises, time, side="right") - 1
-    dec = numpy.where((held >= 0) & judged[numpy.maximum(held, 0)], VDD, 0.0)
-    return time, {"dec": dec, "ramp": ramp, "strobe": strobe}, rises + 12.5e-6
+    high = ((rises + 6.25e-6) % 100e-6) < 50e-6
+    judged = held(numpy.maximum(rises - lag, 0)) > numpy.where(high, trips["high"], trips["low"])
+    if wrong is not None:
+        judged[wrong] = not judged[wrong]
+    last = numpy.searchsorted(rises, time, side="right") - 1
+    dec = numpy.where((last >= 0) & judged[numpy.maximum(last, 0)], VDD, 0.0)
+    write_trace(path, time, {"dec": dec, "amplitude": held(time), "strobe": strobe, "ref": ref},
+                names=("dec", "amplitude", "strobe", "ref"))
 
 
-def expected_trips(instants, offset, delay=0.0):
-    ramp = numpy.interp(instants, [0, 1e-3, 5e-3, 9e-3], [-2.5e-3, -2.5e-3, 2.5e-3, -2.5e-3])
-    judged = numpy.interp(instants - delay, [0, 1e-3, 5e-3, 9e-3], [-2.5e-3, -2.5e-3, 2.5e-3, -2.5e-3]) > offset
-    up = next(ramp[k] for k in range(1, len(instants))
-              if 1e-3 < instants[k] < 5e-3 and judged[k] and not judged[k - 1])
-    down = next(ramp[k] for k in range(1, len(instants))
-                if instants[k] > 5e-3 and not judged[k] and judged[k - 1])
-    return up, down
-
-
-@pytest.mark.parametrize("offset", [0.3e-3, -0.3e-3, 1.1e-3])
-def test_trip_points_of_a_known_offset(tmp_path, offset):
-    time, columns, instants = decision_trace(offset)
+def run_search(tmp_path, trips, **options):
+    """Drives the search as the deck does, one hold at a time, and returns its last result and the holds."""
     path = tmp_path / "decisions.txt"
-    write_trace(path, time, columns, names=("dec", "ramp", "strobe"))
-    up, down = measure.trip_points(str(path), VDD, 1e-3, 5e-3)
-    assert (up, down) == pytest.approx(expected_trips(instants, offset), abs=2e-6)
-    assert measure.trips(str(path), VDD, 1e-3, 5e-3)["offset_mv"] == pytest.approx(1e3 * offset, abs=0.035)
+    holds = [(0.0, SETTLE)]
+    for _ in range(20):
+        search_trace(path, holds, trips, **options)
+        result = measure.offset_search(str(path), VDD, SETTLE, HOLD, SPAN, 6)
+        if result["next"] is None:
+            return result, holds
+        holds.append((result["next"], result["next_end"]))
+    raise AssertionError("the search did not end")
 
 
-def test_the_decision_is_read_at_the_end_of_its_own_strobe(tmp_path):
-    # a decision read at the rising edge of strobe would be the previous one, 62.5 uV of ramp away
-    time, columns, instants = decision_trace(0.2e-3)
+@pytest.mark.parametrize("high, low", [(-0.9e-3, 0.3e-3), (0.5e-3, -0.2e-3), (1.2e-3, 1.3e-3), (-0.4e-3, -0.4e-3)])
+def test_search_finds_the_trip_of_each_half(tmp_path, high, low):
+    result, _ = run_search(tmp_path, {"high": high, "low": low})
+    figures = result["figures"]
+    assert figures["trip_ref_high_mv"] == pytest.approx(1e3 * high, abs=1e3 * FINAL / 2)
+    assert figures["trip_ref_low_mv"] == pytest.approx(1e3 * low, abs=1e3 * FINAL / 2)
+    assert figures["offset_mv"] == pytest.approx(500 * (high + low), abs=1e3 * FINAL / 2)
+    assert len(result["steps"]) <= 11
+    for bottom, top, below, above in result["brackets"].values():
+        assert below and above
+        assert top - bottom == pytest.approx(FINAL, rel=1e-6)
+
+
+def test_halves_that_trip_together_share_every_hold(tmp_path):
+    result, _ = run_search(tmp_path, {"high": 0.61e-3, "low": 0.61e-3})
+    assert len(result["steps"]) == 6
+    assert result["figures"]["offset_mv"] == pytest.approx(0.61, abs=1e3 * FINAL / 2)
+
+
+def test_decisions_before_the_last_strobe_period_are_not_read(tmp_path):
+    # a lag of 80 us leaves every decision but the last two of a hold on the amplitude before
+    result, _ = run_search(tmp_path, {"high": -0.9e-3, "low": 0.3e-3}, lag=80e-6)
+    assert result["figures"]["offset_mv"] == pytest.approx(-0.3, abs=1e3 * FINAL / 2)
+
+
+def test_hold_list_of_a_known_search(tmp_path):
+    # trips 0.3 and -0.2 mV: the halves split at 0, ref low is searched down from -0.875 mV, then
+    # ref high up from 0.875 mV
+    result, holds = run_search(tmp_path, {"high": 0.3e-3, "low": -0.2e-3})
+    steps = [(round(1e3 * amplitude, 5), decided["high"], decided["low"]) for amplitude, decided in result["steps"]]
+    assert steps[:3] == [(0.0, False, True), (-0.875, False, False), (-0.4375, False, False)]
+    assert steps[6] == (0.875, True, True)
+    assert len(steps) == 11
+    holds = [stop - before for (_, stop), (_, before) in zip(holds[1:], holds)]
+    assert holds == pytest.approx([400e-6, 350e-6, 300e-6, 250e-6, 250e-6, 400e-6, 350e-6, 300e-6, 250e-6, 250e-6])
+
+
+@pytest.mark.parametrize("jump, hold", [(1.75e-3, 400e-6), (0.875e-3, 400e-6), (0.4375e-3, 350e-6),
+                                        (0.21875e-3, 300e-6), (0.109e-3, 250e-6), (0.027e-3, 250e-6)])
+def test_hold_shortens_with_the_jump(jump, hold):
+    assert measure.hold_after(jump, 400e-6) == pytest.approx(hold, abs=1e-12)
+
+
+def test_each_hold_ends_after_its_own_jump(tmp_path):
     path = tmp_path / "decisions.txt"
-    write_trace(path, time, columns, names=("dec", "ramp", "strobe"))
-    up, down = measure.trip_points(str(path), VDD, 1e-3, 5e-3)
-    expected_up, expected_down = expected_trips(instants, 0.2e-3)
-    assert up == pytest.approx(expected_up, abs=2e-6)
-    assert down == pytest.approx(expected_down, abs=2e-6)
+    search_trace(path, [(0.0, SETTLE), (-0.875e-3, SETTLE + 400e-6)], {"high": 0.3e-3, "low": -0.2e-3})
+    result = measure.offset_search(str(path), VDD, SETTLE, HOLD, SPAN, 6)
+    assert result["next"] == pytest.approx(-0.4375e-3)
+    assert result["next_end"] == pytest.approx(SETTLE + 750e-6, abs=1e-12)
 
 
-def test_delay_spreads_the_trips_and_cancels_in_the_offset(tmp_path, capsys):
-    # 0.4 ms of delay is 0.5 mV of ramp each way
-    time, columns, instants = decision_trace(-0.2e-3, delay=0.4e-3)
+@pytest.mark.parametrize("trips", [{"high": 1.9e-3, "low": 0.2e-3}, {"high": 0.2e-3, "low": -1.8e-3}])
+def test_no_flip_within_the_span_fails(tmp_path, trips):
+    with pytest.raises(ValueError, match="did not flip"):
+        run_search(tmp_path, trips)
+
+
+def test_amplitude_that_was_not_applied_fails(tmp_path):
+    with pytest.raises(ValueError, match="where the search set"):
+        run_search(tmp_path, {"high": -0.9e-3, "low": 0.3e-3}, amplitude_error=20e-6)
+
+
+def test_decision_that_contradicts_its_bracket_fails(tmp_path):
+    # ref low decided 0 at 0 mV, so a 1 with ref low at -1.3125 mV, while ref high is searched, is wrong
     path = tmp_path / "decisions.txt"
-    write_trace(path, time, columns, names=("dec", "ramp", "strobe"))
-    result = measure.trips(str(path), VDD, 1e-3, 5e-3)
-    assert result["trip_spread_mv"] == pytest.approx(0.5, abs=0.035)
-    assert result["offset_mv"] == pytest.approx(-0.2, abs=0.035)
-    assert measure.main(["trips", str(path), str(VDD), "1e-3", "5e-3"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["offset_mv"]) == pytest.approx(result["offset_mv"], abs=1e-4)
+    holds = [(0.0, SETTLE), (-0.875e-3, SETTLE + 400e-6), (-1.3125e-3, SETTLE + 750e-6)]
+    trips = {"high": -0.9e-3, "low": 0.3e-3}
+    search_trace(path, holds, trips)
+    assert measure.offset_search(str(path), VDD, SETTLE, HOLD, SPAN, 6)["next"] == pytest.approx(-1.09375e-3)
+    # the third hold ends 10 us after a strobe with ref high, and the one before is read with ref low
+    low_of_third_hold = int((SETTLE + 750e-6 - 87.5e-6) // 50e-6) - 1
+    search_trace(path, holds, trips, wrong=low_of_third_hold)
+    with pytest.raises(ValueError, match="decided 1 with ref low at -1.3125 mV, outside its bracket"):
+        measure.offset_search(str(path), VDD, SETTLE, HOLD, SPAN, 6)
 
 
-def test_no_flip_fails(tmp_path):
-    time, columns, _ = decision_trace(3e-3)
+def test_decisions_of_one_half_only_fail(tmp_path):
     path = tmp_path / "decisions.txt"
-    write_trace(path, time, columns, names=("dec", "ramp", "strobe"))
-    with pytest.raises(ValueError):
-        measure.trip_points(str(path), VDD, 1e-3, 5e-3)
+    search_trace(path, [(0.0, SETTLE)], {"high": 0.3e-3, "low": -0.2e-3})
+    trace = numpy.loadtxt(path, skiprows=1)
+    trace[:, 4] = VDD
+    write_trace(path, trace[:, 0], {"dec": trace[:, 1], "amplitude": trace[:, 2], "strobe": trace[:, 3],
+                                    "ref": trace[:, 4]}, names=("dec", "amplitude", "strobe", "ref"))
+    with pytest.raises(ValueError, match="both taken with ref high"):
+        measure.offset_search(str(path), VDD, SETTLE, HOLD, SPAN, 6)
 
 
-def test_decisions_cut_short_fail(tmp_path):
-    time, columns, _ = decision_trace(0.3e-3, end=4e-3)
+def test_trace_without_ref_fails(tmp_path):
     path = tmp_path / "decisions.txt"
-    write_trace(path, time, columns, names=("dec", "ramp", "strobe"))
-    with pytest.raises(ValueError):
-        measure.trip_points(str(path), VDD, 1e-3, 5e-3)
+    search_trace(path, [(0.0, SETTLE)], {"high": 0.3e-3, "low": -0.2e-3})
+    trace = numpy.loadtxt(path, skiprows=1)
+    write_trace(path, trace[:, 0], {"dec": trace[:, 1], "amplitude": trace[:, 2], "strobe": trace[:, 3]},
+                names=("dec", "amplitude", "strobe"))
+    with pytest.raises(ValueError, match="no vector ref"):
+        measure.offset_search(str(path), VDD, SETTLE, HOLD, SPAN, 6)
+
+
+def test_run_cut_short_of_the_first_hold_fails(tmp_path):
+    path = tmp_path / "decisions.txt"
+    search_trace(path, [(0.0, SETTLE)], {"high": 0.3e-3, "low": -0.2e-3})
+    with pytest.raises(ValueError, match="before the first hold"):
+        measure.offset_search(str(path), VDD, SETTLE + 0.1e-3, HOLD, SPAN, 6)
+
+
+def test_search_from_the_command_line(tmp_path, capsys):
+    path = tmp_path / "decisions.txt"
+    following = tmp_path / "next.txt"
+    trips = {"high": 0.3e-3, "low": -0.2e-3}
+    arguments = ["search", str(path), str(VDD), str(SETTLE), str(HOLD), str(SPAN), "6", str(following)]
+    search_trace(path, [(0.0, SETTLE)], trips)
+    assert measure.main(arguments) == 0
+    going, amplitude, end = following.read_text().split()
+    assert (int(going), float(amplitude), float(end)) == (1, pytest.approx(-0.875e-3), pytest.approx(SETTLE + HOLD))
+    assert " = " not in capsys.readouterr().out
+
+    _, holds = run_search(tmp_path, trips)
+    search_trace(path, holds, trips)
+    assert measure.main(arguments) == 0
+    assert following.read_text().split() == ["0"]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["offset_mv"]) == pytest.approx(0.05, abs=1e3 * FINAL / 2)
+    assert float(printed["trip_ref_high_mv"]) == pytest.approx(0.3, abs=1e3 * FINAL / 2)
+    assert float(printed["trip_ref_low_mv"]) == pytest.approx(-0.2, abs=1e3 * FINAL / 2)
 
 
 # COMMAND LINE FAILURES
 
 @pytest.mark.parametrize("arguments", [
-    ["trips", "{path}", "1.8", "1e-3", "5e-3"],
+    ["search", "{path}", "1.8", "1.51e-3", "250e-6", "1.75e-3", "6", "{path}.out"],
     ["start", "{path}", "0.05", "1.8", "0.8", "{path}.out"],
     ["oscillator", "{path}", "1.8", "0.65", "10e-6", "0.51e-3", "1.21e-3", "0.4e-3", "3.81e-3"],
 ])
 def test_garbled_trace_exits_non_zero(tmp_path, arguments):
     path = tmp_path / "garbled.txt"
-    path.write_text("time dec ramp strobe\n0 0 0 0\n1e-6 0.1 nan\n2e-6 x 0 0\n")
+    path.write_text("time dec amplitude strobe ref\n0 0 0 0 0\n1e-6 0.1 nan\n2e-6 x 0 0 0\n")
     command = [sys.executable, os.path.join(ROOT, "benches", "measure.py")]
     command += [argument.format(path=path) for argument in arguments]
     assert subprocess.run(command, capture_output=True).returncode != 0

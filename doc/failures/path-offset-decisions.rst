@@ -8,4 +8,6 @@ ramp moved by up to 1 mV.
 Cause: the comparator's hold latch flipped between decisions (see the note on the hold latch).
 
 Fix: the comparator was changed. In the same sample the offset went from 1.5 mV to 0.53 mV. The bench
-reads the first flip of each ramp, so it shows any such error directly.
+then read the first flip of each ramp, so it showed any such error directly. It now finds the trip
+by successive approximation, and Path offset search (section A wrong decision) describes how such
+an error shows there.
