@@ -6,7 +6,7 @@ comparator's registered decision flips, with the multiplier, the lowpass and the
 comparator (extracted) together. The row path_offset judges 20 fixed-seed mismatch samples at tt,
 mean plus or minus 3 sigma, within 1.5 mV.
 
-Until revision a451114 the bench ramped the tone from -1.75 mV to +1.75 mV and back at
+Up to revision a451114 the bench ramped the tone from -1.75 mV to +1.75 mV and back at
 1.25 mV/ms and took the mean of the first flip on each ramp, 6.6 ms of transient a sample. It now
 finds the same flip by successive approximation in one transient of 3.4 to 4.7 ms.
 
@@ -35,8 +35,9 @@ Method
 - The next hold sets the middle of the open bracket nearest the last amplitude, the lower one on a
   tie. While both halves agree they share every hold. After they split, one half is searched to
   its end and then the other, so that most jumps are small.
-- A bracket is closed after six halvings, at 0.055 mV. Each trip is the middle of its bracket, so
-  the offset is within 0.027 mV of the mean of the two trips. Two brackets take at most 11 holds.
+- A bracket is closed after six halvings, at 0.055 mV. Each trip is the middle of its bracket,
+  within 0.027 mV of the flip that its decisions bound, and so is the offset. Two brackets take at
+  most 11 holds.
 - benches/measure.py (search) replays every hold from the trace and writes the next amplitude and
   the end of its hold. The deck stops at that time, alters Vamp and resumes. Vamp reaches the tone
   sources through a 5 us RC.
@@ -153,7 +154,7 @@ Validation
 
 Both methods on the same six samples at tt, comparator extracted. The ramp is the deck of revision
 a451114 (``signoff sim signoff/drawtune.toml path_offset --corner tt --samples 6`` on that
-revision). The search is the committed deck (the same command). The 1.99 us columns are scratch
+revision). The search is the deck of 7d66c6b (the same command). The 1.99 us columns are scratch
 copies of each deck with the time step ceiling at 1.99 us instead of 2 us, which changes nothing
 but the numerical noise. Offsets in mV:
 
@@ -201,12 +202,41 @@ to 0.063 mV and the search by up to 0.109 mV with the time step ceiling alone. T
 therefore within the decision noise but not within the 0.031 mV step of the ramp's figure, and
 neither method repeats itself within that step.
 
+Over all 20 samples (``signoff sim signoff/drawtune.toml path_offset --corner tt --samples 20`` on
+revision 7d66c6b, and the ramp deck of a451114 on the same seeds), the two methods differ by
+-0.121 to +0.141 mV in 19 samples, 0.001 mV on average. In sample 18 the ramp gave -0.750 mV and
+the search +0.082 mV. The ramp's rising trip there was taken at 1.0 ms, at -1.75 mV, from a
+decision of the start-up (its decisions went 1, 0 at 1.00 and 1.05 ms, before the path had
+settled), and its true first flip came at 2.25 ms. That sample set the row's figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 20 samples at tt
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Mean + 3 sigma (mV)
+   * - ramp (deck of a451114)
+     - -0.089
+     - 0.221
+     - -0.753
+     - 0.575
+   * - search (deck of 7d66c6b)
+     - -0.046
+     - 0.171
+     - -0.560
+     - 0.467
+
 The old and the new deck of each sample ran side by side, one thread each, from the run.sp that
 signoff sim wrote (ngspice -b under /usr/bin/time, user plus system time). A sample took 35.0 to
 53.2 s of CPU with the search (42.4 s on average) against 48.9 to 59.8 s with the ramp (52.9 s), a
 ratio of 0.65 to 0.89 (0.80 on average). Eleven holds take 4.7 ms of transient and seven take
 3.4 ms. About 3.8 s of a sample's CPU time is the eleven calls of measure.py, most of it starting
-Python and numpy. Before measure.py limited OpenBLAS to one thread, each call cost about 1 s.
+Python and numpy. Before measure.py limited OpenBLAS to one thread, each call cost about 1 s. The
+two 20-sample runs above, one after the other with three runs at a time, took 877 s of CPU with
+the search and 959 s with the ramp by /usr/bin/time. Since the host's speed moves such totals by
+more than that, the side-by-side pairs give the ratio.
 
 A deck that starts from the operating point at full supply, with no supply ramp, settled in about
 0.4 ms and reached the same decisions at 0 mV in samples 1 to 3, so its first hold could end near

@@ -75,6 +75,12 @@ netlists. The binding rows, worst over tt, ss_cold and ff_hot:
 - signoff/pending is empty. Every row and every part of the specification is built and met at
   the locked corners, and every block bench meets its rows at the six crossed corners as well
   (doc/crossings.rst); the channel decks were not run there.
+- The path offset bench has searched the trip by successive approximation since revision 7d66c6b
+  (see Path offset search). `signoff sim signoff/drawtune.toml path_offset --corner tt --samples 20`
+  on 7d66c6b gave -0.560 mV at mean - 3 sigma and +0.467 mV at mean + 3 sigma (comparator
+  extracted). The ramp deck of a451114 on the same seeds gave the table's -0.753 mV again. That
+  figure was set by sample 18, whose rising trip the ramp took from a decision of the path's
+  start-up (-0.750 mV, where the search gives +0.082 mV).
 
 ## Run time
 
@@ -104,7 +110,8 @@ a minute. The four
 revisions up to bcef615 simulate the same circuits and decks and gave the same figures but one; the
 spread of their times is the host's: scratch runs of one 1.2 ms closed-loop deck took from 73 to
 93 s of CPU on this machine. On two cores the largest figure comes to about 85 minutes of wall
-time (not run on two cores), inside CI's 120 minutes. Commits after 14b2881 change only this page.
+time (not run on two cores), inside CI's 120 minutes. Commits after 14b2881 up to a451114 change
+only this page, and 7d66c6b makes the path offset bench shorter (see the list below).
 
 Where the time goes, from the run times of the 8865d46 run (wall time of each run, eight at once;
 the sum is close to the CPU time, because each ngspice run holds one thread):
@@ -123,6 +130,11 @@ the sum is close to the CPU time, because each ngspice run holds one thread):
 | sequencer_flow | 1 | 3 | 162 s |
 | the other benches | 44 | 6 | 45 s |
 
+path_offset has searched instead of ramping since 7d66c6b. Its 20 samples at tt took 877 s of CPU
+by /usr/bin/time (`signoff sim signoff/drawtune.toml path_offset --corner tt --samples 20 -j 3`,
+comparator extraction included), and the ramp deck of a451114 run right after on the same seeds
+took 959 s.
+
 The review of the first cut measured 406 to 425 s of CPU for one side of a channel bench, and 257
 CPU minutes for the whole run; revision c52a194, with the comparator extracted, took 240. The
 changes that cut it, in order:
@@ -131,7 +143,12 @@ changes that cut it, in order:
   clock edges. A 0.85 ms pre-run takes about a tenth of the closed loop.
 - The closed loops use device bypass, which cut the model evaluation time by about a third with
   the same time points, and set xtrtol back to 7, which cut the time points by a third.
-- path_offset uses device bypass and a ramp span of 1.75 mV instead of 2.5 mV at the same rate.
+- path_offset uses device bypass and finds the trip by successive approximation in one transient
+  of 3.4 to 4.7 ms, where the ramp up and down took 6.6 ms. Side by side with the ramp on samples
+  1 to 6 at tt (ngspice -b under /usr/bin/time on the run.sp files that `signoff sim
+  signoff/drawtune.toml path_offset --corner tt --samples 6` wrote, one old and one new deck at a
+  time), a sample took 35.0 to 53.2 s of CPU against 48.9 to 59.8 s, 20% less on average. About
+  3.8 s of it is the eleven calls of measure.py.
 - Device count. ngspice evaluates every transistor instance at every iteration, and an m group is
   one instance. The charge pump's binary legs were written as 30 unit instances and are now eight m
   groups; the comparator's three reference mirrors were drawn as 30 fingers, each an extracted
@@ -224,6 +241,16 @@ signoff/pending, which CI prints.
   comparator offset benches solve the matrix with KLU: on a 1.2 ms closed loop at tt it cut the CPU
   time by 19% with the same time points and iterations, and on a path offset sample by 20%. Block
   benches keep the default tolerances.
+- The path offset bench holds the metric tone at one amplitude at a time. At the end of each hold
+  the deck halts (`stop when`), measure.py (search) picks the next amplitude from the decisions so
+  far, and the deck alters the amplitude source and resumes. The decisions taken with ref high and
+  with ref low trip up to 0.88 mV apart in the 20 samples at tt, because the strobe samples the
+  lowpass ripple at f_d with opposite signs, so each half gets its own bracket and the offset is
+  the mean of both trips, to 0.027 mV. The first hold lasts until 1.61 ms, after the path's start-up from the supply
+  ramp. A half that does not flip within 1.75 mV either way, a decision that contradicts its
+  bracket by more than 0.25 mV, or a hold without its amplitude fails the run. At the default
+  reltol the decisions near a trip go either way, so a sample's figure carries about 0.07 mV of
+  numerical noise, as the ramp's did (see Path offset search).
 - Every group of fingers written with m also sets the kit's mult parameter to the same count, so its
   mismatch is that of m separate fingers (doc/failures/mismatch-of-m-groups.rst).
 - The power bench runs the Yosys netlist of the sequencer in sky130_fd_sc_hd cells at transistor
