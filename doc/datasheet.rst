@@ -53,8 +53,9 @@ Lock
 .. image:: lock_corners.png
 
 u locks from 250 mV below and above u_opt at every corner. Lock time, as benches/measure.py
-defines it (u averaged over a dither period stays within 25 mV of u_opt until the end), is 2.9 to
-3.9 ms from the lower side on transistors, and the model agrees within 6.5% (doc/model.rst). The
+defines it (u averaged over a dither period stays within 25 mV of u_opt until the end), is 2.7 to
+3.9 ms on transistors from either side (channel_lock traces of the run named in the table), and
+the model agrees within 6.6% from the lower side (doc/model.rst). The
 model's records (doc/model_records.rst) give lock time against start offset, start J1 and gain
 code. Only at ff_hot does a start 400 mV off take longer than 5 ms at 5 mV a decision.
 
@@ -89,9 +90,16 @@ Gradient path
 
 .. image:: lowpass_response.png
 
-The lowpass keeps at least 49.6 dB of attenuation at 2 f_d at every corner with nominal tune, and
-at least 42.2 dB over every tune code. The path offset, referred to the metric's first harmonic, is
--0.09 mV mean with a sigma of 0.22 mV over the 20 mismatch samples at tt.
+The lowpass keeps at least 50.2 dB of attenuation at 2 f_d at every corner with nominal tune, and
+at least 42.8 dB over every tune code. The path offset, referred to the metric's first harmonic, is
+-0.06 mV mean with a sigma of 0.15 mV over the 20 mismatch samples at tt, found by a
+successive-approximation search of the two trips (doc/path_offset_search.rst).
+
+Far from the optimum the path is driven many times past its linear range. A pair of lvt nfets
+across the multiplier's outputs (the lowpass's first node) holds them within about 0.35 V of each
+other there, where they parted by up to 0.8 V without it. For small signals the clamp lowers the
+path gain by 1.4% at ff, 70 C and by under 0.1% at tt and at ss, 0 C (AC of the multiplier and
+lowpass with the reference held high, schematic).
 
 .. image:: path_offset_histogram.png
 
@@ -110,8 +118,10 @@ Power
 -----
 
 1.92 uW at 1.8 V, 27 C and tt with u near 0.9 V, the buffer's load current, the bias mirrors and
-the sequencer included, and the plant and the bench reference excluded. By block (doc/power_blocks.rst,
-``make power-blocks``, a run separate from the sign-off run):
+the sequencer included, and the plant and the bench reference excluded (1.921 uW in the run named
+in the table). By block (doc/power_blocks.rst, ``make power-blocks`` on the circuits of revision
+a5d29cb, a run separate from the sign-off run, before the multiplier's output clamp and the
+clamp's re-arm device, which moved the total from 1.920 to 1.921 uW):
 
 =================================  ==========  ========
 Block                              Current nA  Power uW
@@ -135,21 +145,26 @@ Layout
 The comparator, with its switches and hold capacitors, is drawn by layout/comparator.py with a
 common-centroid input pair. It passes DRC in KLayout and Magic and LVS, and every bench simulates
 its extraction. The sequencer goes through the stock OpenROAD flow for sky130hd: after routing its
-setup slack is 1248 ns and its hold slack 0.096 ns at the slow and fast corners with a 5% derate,
-with no routing or antenna violation.
+setup slack is 1246 ns and its hold slack 0.356 ns at the slow and fast corners with a 5% derate,
+with no routing or antenna violation. The flow repairs hold with a 0.35 ns margin.
 
 Not checked
 -----------
 
 - Noise in any transient figure (see Noise).
 - The crossed corners of process, supply, temperature and poly and MIM spread only by
-  ``make crossings``, outside CI, and the channel decks not at all there. At ss, 0 C, 1.62 V with
+  ``make crossings``, outside CI, last on the circuits of revision a5d29cb, before the multiplier's
+  output clamp and the power-cycle testbench. The channel decks were not run there. At ss, 0 C, 1.62 V with
   the poly and MIM high the dither reaches 122 mV, so the hold node spans about 0.53 to 1.27 V from
   the two lock starts. No channel deck has run the buffer over that span at that corner.
 - The blocks other than the comparator are not drawn, so only the comparator's figures include
   layout parasitics. The sequencer's layout is not checked by LVS (the flow's ``make lvs`` fails as
   installed).
-- The start-up clamp after a short supply dip, which can let go early.
+- A supply dip that stops short of zero. After a dip to zero the start-up clamp holds again
+  (power_cycle, 10 ms off), but a dip that leaves vdd above the re-arm device's threshold leaves
+  part of the timer's charge.
 - Mismatch in the model: the model bench runs at the three corners without mismatch.
-- The comparator's -1.59 mV residual offset on its schematic without mismatch is not explained.
-  The extracted comparator shows 0.05 to 0.70 mV at the three corners.
+- The comparator's residual offset without mismatch is -2.5, -1.5 and -4.8 mV at its input at tt,
+  ss_cold and ff_hot when it is driven from the lowpass's output impedance (doc/comparator_offset.rst),
+  against 0.05 to 0.70 mV from a 200 kOhm source. Its cause is not analysed further here. path_offset
+  drives the comparator from the lowpass itself, so its figure includes it.

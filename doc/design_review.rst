@@ -4,9 +4,11 @@ Design review
 The architecture was reviewed before any design work (drawtune design review of the plan, findings
 R1 to R9). Each finding came with a failing case worked through the architecture's own numbers. A
 second set of cases came later from reading the architecture and the specification, without
-simulation (S1 below). F1 to F7 come from the review of the first cut, held on the whole channel
-in transistors after it locked at typical. The first cut was reviewed again once it locked at typical (F rows). The
-table keeps the failing case, its severity, the fix and the bench or run that now covers it.
+simulation (S1 below). F1 to F9 come from the review of the first cut, held on the whole channel
+in transistors after it locked at typical, and F10 to F20 from the review of the finished
+specification with the comparator drawn. P1 to P5 come from the review of the plan for the rebuilt
+oscillator, the adaptive step and the drawn blocks. The table keeps the failing case, its severity,
+the fix and the bench or run that now covers it, or says that the fix is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -172,4 +174,139 @@ table keeps the failing case, its severity, the fix and the bench or run that no
        between the slow-dither and fast-dither corners (doc/failures/crossed-corner-dither-and-notch.rst).
      - ``make crossings`` (doc/crossings.rst), and the oscillator and lowpass_tune rows at the
        locked corners.
-
+   * - F10
+     - The model set that the sign-off loads turns sky130_fd_pr__res_xhigh_po's body into a
+       voltage-dependent resistor and drops its temperature coefficient, so the ring's xhigh loads
+       and Rsense read the same at 0 and 70 C. In silicon the dither at ff, 70 C, 1.62 V with the
+       poly low would be about 12.7 to 13.4 kHz and 86 to 88 mV instead of the simulated 11.98 kHz
+       and 90.7 mV.
+     - major
+     - Nothing that sets f_d, the dither or the notch may rest on xhigh poly. The ring is rebuilt as
+       a gm-C ring biased like the lowpass, with an amplitude loop.
+     - Not built yet (signoff/pending, oscillator). The rebuilt ring's oscillator rows at every
+       corner and ``make crossings``.
+   * - F11
+     - The specification asks for a three-stage gm-C ring with amplitude control. The ring is Gm-R-C
+       with its swing set open loop: 6.7 to 7.3% third harmonic, 90.7 to 122 mV at u over the
+       crossings, no way to set it, and f_d follows 1/RC while the lowpass follows gm/C.
+     - major
+     - A gm-C ring kept near its linear range, a proportional-integral amplitude loop and a
+       ratio-set gain stage whose ratio the level pins switch (P2, P3).
+     - Not built yet (signoff/pending, oscillator). The oscillator rows per level, the loop's
+       settling, dither_purity and lowpass_tune_purity at the corners and crossings.
+   * - F12
+     - The start-up clamp's nfet sees 0.72 V of gate drive with 0.9 V of back bias at ss_cold with
+       vpreset = 0.9 V, and power_up_excursion ran only at vpreset = 0.65 V. A run at 0.9 and
+       1.15 V gave 112 to 172 mV, so the clamp holds; the finding is missing coverage.
+     - minor
+     - The excursion is judged at three vpreset values.
+     - ``power_up`` at every corner with vpreset at 0.65, 0.9 and 1.15 V (project row
+       power_up_excursion): 101 to 172 mV above vpreset over the three corners and values in the clean-clone run of 2a8586e.
+   * - F13
+     - The clamp's timer capacitor was discharged only by junction leakage. After 1 ms on, 10 ms
+       with the supply and reference off and preset held, the timer still held 258, 344 and 115 mV
+       at tt, ss_cold and ff_hot, the clamp let go early, and u peaked up to 339 mV above vpreset,
+       over the 300 mV of the excursion row.
+     - major
+     - An lvt pfet from the timer to vss with its gate and well on vdd empties the timer while the
+       supply is low (doc/failures/clamp-timer-rearm.rst). Reset cannot re-arm it, because it reaches
+       the charge pump only as preset, which holds for 16 decisions.
+     - ``power_cycle`` at every corner (project row power_cycle_excursion, at most 300 mV):
+       102 to 153 mV in the clean-clone run of 2a8586e, where the timer now returns at under 2 mV.
+   * - F14
+     - The false-edge note said the closed-loop benches ran gear while they ran trapezoidal, and no
+       measurement would fail on an extra reference edge in a closed loop.
+     - minor
+     - The note says what the decks run (gear, since the closed loops adopted it). The start and
+       closed-loop measurements fail on more than one rising reference edge within a dither period.
+     - pytest (tests/test_measure.py, a trace with an extra edge 2 us after a real one), and every
+       channel bench at every corner.
+   * - F15
+     - comparator_offset drove the comparator from 200 kOhm and 1 pF, while the lowpass output is
+       about 48 MOhm and 170 fF, so the charge switched onto the comparator's inputs at the
+       auto-zero edges was missing from the residual.
+     - minor
+     - The bench drives the comparator through 48 MOhm and 170 fF a side and reads the trips on the
+       source, ahead of that impedance (doc/comparator_offset.rst).
+     - ``comparator_offset`` at 20 samples: residual sigma 1.11 mV and raw sigma 2.94 mV in the clean-clone run of 2a8586e (1.00 and 2.87 mV from the old source), and the residual without mismatch moved from +0.2 to -2.5 mV at tt. The residual is reported, not
+       bound. ``path_offset`` drives the comparator from the lowpass itself and already held this
+       charge.
+   * - F16
+     - The comparator's layout takes 104,790 um2, most of it two 15 MOhm poly meanders and tracks
+       across one row. The other blocks drawn finger by finger would take a closed loop from about
+       394 to about 734 devices.
+     - major
+     - The comparator within 45,000 um2, every block within its area budget, and merged fingers
+       with mult restored in the simulated netlists, or fewer, wider fingers.
+     - The drawing of the gradient path and the comparator's redraw, with their area rows and the
+       paired CPU ratio. Not started.
+   * - F17
+     - A clean clone of a451114 took 225 CPU minutes on the review's host, 152 to 166 in this
+       project's runs. On two cores that needs about 115 of CI's 120 minutes.
+     - major
+     - An output clamp in the multiplier removes most of the failed Newton solves at the reference
+       edges (doc/failures/reference-edge-newton.rst), gear integration at the trapezoidal error
+       bound damps the ringing after every edge, the RTL sequencer gets a digital clock, and the
+       optimum sweep shares its load with the first pre-run. path_offset finds its trip points by a
+       search instead of two ramps. After these three recorded attempts a closed loop runs at 0.74
+       of a451114's CPU (median of three paired runs, 0.735 to 0.785), not at the 0.7 aimed for.
+     - ``make paired-cpu`` (README, Run time), and /usr/bin/time on a quiet clean-clone .ci/run:
+       116 CPU minutes for the run of 2a8586e.
+   * - F18
+     - Ten decks included the kit's standard cells by a fixed install path.
+     - minor
+     - The standard cells come in through the configurations' [spice] include under $PDK_ROOT, and
+       no deck names an install path.
+     - A clean-clone .ci/run with PDK_ROOT given as a second path to the same kit (README, Run
+       time), whose generated decks name only that path.
+   * - F19
+     - With a fixed step, gain codes 2 and 3 miss the 25 mV band at 5 ms at tt and ss_cold, and lock
+       takes 2.9 to 3.7 ms from 250 mV.
+     - minor
+     - The adaptive step, with the gain pin as its final step (P1).
+     - Not built yet. Model records over start offset, gain code and K, and lock_time from
+       channel_lock at every corner.
+   * - F20
+     - The committed lock plot predated the start-up clamp, and ``make sim`` rewrote that tracked
+       file.
+     - minor
+     - ``make sim`` plots into build/. ``make lock-plot`` writes doc/lock_tt.png from a named whole
+       run, and the title gives each block's netlist.
+     - ``make sim`` on a fresh clone followed by git status, and doc/lock_tt.png from the run that
+       the README names.
+   * - P1
+     - With K = 4 the adaptive step never settles: it toggles between 10 and 20 mV and u cycles over
+       about 100 mV.
+     - critical
+     - K at least 3 D + 2 at the slowest corner, chosen from the model's records, and a lock-time
+       budget of 2.6 ms.
+     - Not built yet. Model records over K at every corner, lock_time from channel_lock, and the
+       sequencer bench over every gear transition.
+   * - P2
+     - A bare integrator setting the ring's gain makes an undamped amplitude loop, because the
+       envelope already integrates.
+     - critical
+     - A proportional-integral loop with its zero near a third of crossover, settled within 2% by
+       0.75 ms.
+     - Not built yet. A settling figure of the oscillator bench at every corner.
+   * - P3
+     - A ring swinging 213 mV differential switches its pairs fully, so f_d follows the amplitude
+       and the notch leaves 2 f_d.
+     - major
+     - The ring at most about 25 mV single-ended and a ratio-set gain of about 4.5 to the dither,
+       switched by the level pins.
+     - Not built yet. Frequency per level at every corner, dither_purity and lowpass_tune_purity.
+   * - P4
+     - Every block drawn finger by finger takes a closed loop to about 734 devices and the run to
+       200 to 225 CPU minutes.
+     - major
+     - Merged fingers with mult restored in the simulated netlists, or fewer, wider fingers, and the
+       paired CPU ratio measured after each drawn block.
+     - Not built yet. The paired CPU ratio in each drawing step (``make paired-cpu``).
+   * - P5
+     - The comparator's two 15 MOhm poly loads alone take about 32,600 um2, over the 30,000 first
+       planned for the whole comparator.
+     - minor
+     - A comparator budget of 45,000 um2 and 0.12 mm2 for the channel with its routing and the
+       sequencer.
+     - Not built yet. The area rows.

@@ -49,9 +49,9 @@ v_noise (records)      .noise of the static path at the lowpass output          
 =====================  ==============================================================  ==========
 
 The lowpass transfer is fitted by linear least squares on ``N - H D`` (Levy), reweighted by the
-last denominator, from 20 Hz to 60 kHz. At tt the poles are at -1325 ± 3430j Hz and -2936 Hz
+last denominator, from 20 Hz to 60 kHz. At tt the poles are at -1341 ± 3336j Hz and -2840 Hz
 and the zero pair at 18.7 kHz, with a largest deviation under 0.1% of the DC gain (the sign-off
-run of revision a5d29cb, schematic blocks and extracted comparator).
+run of revision 2a8586e, schematic blocks and extracted comparator).
 
 Agreement
 ---------
@@ -65,14 +65,16 @@ difference of the two lock times relative to the transistors'.
 ======== ================ =========== =====
 Corner   Transistors, ms  Model, ms   Error
 ======== ================ =========== =====
-tt       2.937            3.037       3.4%
-ss_cold  2.877            2.854       0.8%
-ff_hot   3.940            3.686       6.5%
+tt       2.927            3.037       3.8%
+ss_cold  2.917            2.854       2.2%
+ff_hot   3.947            3.686       6.6%
 ======== ================ =========== =====
 
-These figures come from the sign-off run that .ci/run made on a clean clone of revision a5d29cb,
-on the schematic with the comparator extracted. A model run takes under a second. The bench took
-190 to 225 s at a corner in that run, almost all of it in the transistor closed loop.
+These figures come from the sign-off run that .ci/run made on a clean clone of revision 2a8586e,
+on the schematic with the comparator extracted. A model run takes under a second; the bench's CPU
+time is almost all in the transistor closed loop. The model has no limiting in the lowpass, and
+the multiplier's output clamp, added in that revision, moved the transistor lock times by under
+0.05 ms.
 
 Planted fault
 -------------
