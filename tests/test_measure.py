@@ -658,10 +658,14 @@ def test_decision_that_contradicts_its_bracket_fails(tmp_path):
         measure.offset_search(str(path), VDD, SETTLE, HOLD, SPAN, 6)
 
 
+def one_hold_trace(path):
+    search_trace(path, [(0.0, SETTLE)], {"high": 0.3e-3, "low": -0.2e-3})
+    return numpy.loadtxt(path, skiprows=1)
+
+
 def test_decisions_of_one_half_only_fail(tmp_path):
     path = tmp_path / "decisions.txt"
-    search_trace(path, [(0.0, SETTLE)], {"high": 0.3e-3, "low": -0.2e-3})
-    trace = numpy.loadtxt(path, skiprows=1)
+    trace = one_hold_trace(path)
     trace[:, 4] = VDD
     write_trace(path, trace[:, 0], {"dec": trace[:, 1], "amplitude": trace[:, 2], "strobe": trace[:, 3],
                                     "ref": trace[:, 4]}, names=("dec", "amplitude", "strobe", "ref"))
@@ -671,8 +675,7 @@ def test_decisions_of_one_half_only_fail(tmp_path):
 
 def test_trace_without_ref_fails(tmp_path):
     path = tmp_path / "decisions.txt"
-    search_trace(path, [(0.0, SETTLE)], {"high": 0.3e-3, "low": -0.2e-3})
-    trace = numpy.loadtxt(path, skiprows=1)
+    trace = one_hold_trace(path)
     write_trace(path, trace[:, 0], {"dec": trace[:, 1], "amplitude": trace[:, 2], "strobe": trace[:, 3]},
                 names=("dec", "amplitude", "strobe"))
     with pytest.raises(ValueError, match="no vector ref"):
