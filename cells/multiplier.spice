@@ -65,7 +65,8 @@ XC8 out_n ref load_4 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 
 * and in simulation each such edge cost several failed Newton solves. Each lvt nfet conducts from
 * the higher output once the two part by about 0.35 V. Its body at vss lifts its threshold by the
 * output level, so for small signals it lowers the path gain by 1.4% at ff, 70 C and by under
-* 0.1% at tt and ss, 0 C.
+* 0.1% at tt and ss, 0 C. Eight or sixteen 10 um fingers lowered it by 2.8 and 5.5% there and
+* saved no more simulation time.
 XCLP out_p out_p out_n vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCLN out_n out_n out_p vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
