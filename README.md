@@ -127,7 +127,10 @@ Three attempts were made and measured:
    failed, each allowed 100 iterations by ngspice before it cuts the step. At those edges the
    quad swung the multiplier's pair drains by the 0.7 to 0.8 V that the saturated outputs held.
    With the reference driven from a source with breakpoints in a scratch copy, the 1.5 ms closed
-   loop took 35% fewer iterations.
+   loop took 35% fewer iterations. A d_cosim model that predicted each reference edge from the last
+   period and set a breakpoint 0.3 us ahead of it did not lower the iterations (and a second
+   Verilator model in the same ngspice process crashed it, so it ran inside the sequencer's
+   wrapper), and pre-runs with a 4 or 6 us step cap cost 20 and 45% more than with 2 us.
 2. The multiplier's output clamp (cells/multiplier.spice). On the 1.5 ms closed loop it cut the
    iterations by 28%, and the paired run gave 0.854 (142.7 s against 167.0 s, with other work on
    the machine).
@@ -170,7 +173,9 @@ The whole `.ci/run` of revision 2a8586e on a clean clone, with an empty HOME, PD
 nothing else on the machine, took 116 CPU minutes (6,879 s user and 98 s system by /usr/bin/time,
 16.8 minutes of wall time on 8 cores), exit 0 and SIGNOFF PASS for both configurations. No deck
 that it wrote names /opt/pdk. Its longest deck was channel_lock at ss_cold, 358 s for both start
-sides. On two cores the run comes to about an hour of wall time (not run on two cores), inside
+sides. The same run of 8e5b5a1, which adds documents, a test helper and a device comment, took
+115 CPU minutes (6,825 s user and 95 s system, 16.3 minutes of wall time) with every figure the
+same. On two cores the run comes to about an hour of wall time (not run on two cores), inside
 CI's 120 minutes.
 
 Where the time goes in that run (wall time of each run, eight at once; the sum is close to the CPU
@@ -204,6 +209,7 @@ Earlier clean-clone runs of `.ci/run`, by /usr/bin/time on 8 cores:
 | 8d94d1b | 156 min (9,288 s + 86 s) | 22.0 min | no other work on the machine |
 | 14b2881 | 166 min (9,881 s + 92 s) | 23.4 min | no other work on the machine |
 | 2a8586e | 116 min (6,879 s + 98 s) | 16.8 min | no other work on the machine; PDK_ROOT as a second path |
+| 8e5b5a1 | 115 min (6,825 s + 95 s) | 16.3 min | the same, every figure equal to 2a8586e's |
 
 The review of revision a451114 measured 225 CPU minutes on its own host for the decks of
 14b2881, against 152 to 166 here, so the host moves these figures as much as the decks do.
