@@ -7,8 +7,8 @@ falls, whether it is on target, and the divider for another start. closed: u_sta
 and err_mv. start and closed fail on a second rising reference edge within one dither period after
 start-up. lock time: when u, averaged over a dither period, enters the band around the optimum
 for good.
-oscillator: frequency, start-up, dither at u with its harmonics, the peak of u before preset is
-released and the lag of every phase code. search: the next tone amplitude of the path offset
+oscillator: frequency, start-up, the settling of the dither amplitude, dither at u with its
+harmonics at every level, the peak of u before preset is released and the lag of every phase code. search: the next tone amplitude of the path offset
 search, and the path offset once it is done.
 """
 import argparse
@@ -375,6 +375,47 @@ def startup_time(time, hold, start, stop, period, amplitude, share=0.9):
     raise ValueError("the dither never reached its final amplitude")
 
 
+def window_amplitude(time, values, start, period):
+    """First harmonic of values over one period from start, less the chord between its ends.
+
+    The chord takes out the drift of hold towards vpreset, which over one period would otherwise
+    add to the first harmonic.
+    """
+    grid, samples = resample(time, values, start, start + period)
+    samples = samples - numpy.interp(grid, [grid[0], grid[-1]], [samples[0], samples[-1]])
+    angle = 2 * math.pi * (grid - start) / period
+    weights = numpy.full(len(grid), 1.0)
+    weights[[0, -1]] = 0.5
+    weights /= weights.sum()
+    return 2 * math.hypot(numpy.sum(weights * samples * numpy.cos(angle)),
+                          numpy.sum(weights * samples * numpy.sin(angle)))
+
+
+SETTLING_BAND = 0.02
+
+
+def settling_time(time, hold, start, stop, period, band=SETTLING_BAND):
+    """Time from start after which the dither at hold stays within band of its final amplitude.
+
+    One-period windows slide in quarters of a period up to stop. The final amplitude is the mean
+    of the windows that end in the last three periods before stop, and the settling ends at the end
+    of the last window outside the band. A dither still outside the band at stop gives the whole
+    span from start to stop, which is not a settled figure.
+    """
+    if stop - start < 5 * period:
+        raise ValueError("the settling span is shorter than five dither periods")
+    begins = numpy.arange(start, stop - period + 1e-12, period / 4)
+    ends = begins + period
+    amplitudes = numpy.array([window_amplitude(time, hold, begin, period) for begin in begins])
+    final = float(numpy.mean(amplitudes[ends > stop - 3 * period]))
+    if final <= 0:
+        raise ValueError("no dither at hold to settle")
+    outside = numpy.nonzero(numpy.abs(amplitudes - final) > band * final)[0]
+    if len(outside) == 0:
+        return float(ends[0] - start), final
+    return float(ends[outside[-1]] - start), final
+
+
 def reference_lag(time, hold, ref, end, window, period, vhalf):
     """Lag in degrees of the last ref rising edge before end behind the hold rising crossing before it.
 
@@ -408,11 +449,16 @@ def power_up_peak(time, out, ramp_end, release):
     return max(out[before].max(), numpy.interp(release, time, out))
 
 
+# dither levels run in the windows of sel1 to sel3 with preset asserted
+LEVELS = (1, 2, 3)
+
+
 def oscillator(path, vdd, vpreset, ramp_end, steady, settled, window, released=None):
     """Figures of the oscillator bench.
 
     sel0 runs with preset asserted until settled and the other codes for one window each after
-    it. preset is released at the end of sel5. Where released is given, sel0 runs again until
+    it, with dither levels 1 to 3 in the windows of sel1 to sel3 and level 0 otherwise. preset is
+    released at the end of sel5. Where released is given, sel0 runs again until
     released, and the other codes follow in the same way.
     """
     trace = read_trace(path, ["hold", "u", "ref"])
@@ -429,6 +475,8 @@ def oscillator(path, vdd, vpreset, ramp_end, steady, settled, window, released=N
     result["startup_ms"] = 1e3 * startup_time(time, hold, ramp_end, settled, period, amplitude)
     result["excursion_mv"] = 1e3 * (power_up_peak(time, out, ramp_end, settled + 5 * window) - vpreset)
 
+    result["settle_ms"] = 1e3 * settling_time(time, hold, ramp_end, settled, period)[0]
+
     names = ["amp_mv", "amp_released_mv"]
     for name, end in zip(names, ends):
         first, second, third = dither_at_output(time, hold, out, end - 4 * period, end)
@@ -438,6 +486,11 @@ def oscillator(path, vdd, vpreset, ramp_end, steady, settled, window, released=N
         if name == "amp_mv":
             result["h2_pct"] = 100 * second / first
             result["h3_pct"] = 100 * third / first
+
+    for level in LEVELS:
+        end = settled + level * window
+        first = dither_at_output(time, hold, out, end - 4 * period, end)[0]
+        result[f"amp_level{level}_mv"] = 1e3 * first
 
     lags = []
     for end in ends:
@@ -646,6 +699,9 @@ def main(argv=None):
             print(f"amp_released_mv = {result['amp_released_mv']:.4f}")
         print(f"h2_pct = {result['h2_pct']:.4f}")
         print(f"h3_pct = {result['h3_pct']:.4f}")
+        print(f"settle_ms = {result['settle_ms']:.5f}")
+        for level in LEVELS:
+            print(f"amp_level{level}_mv = {result[f'amp_level{level}_mv']:.4f}")
         print(f"excursion_mv = {result['excursion_mv']:.3f}")
         for value in result["phase_error_deg"]:
             print(f"phase_error_deg = {value:.4f}")

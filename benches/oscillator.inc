@@ -53,6 +53,20 @@ Xbuf3 sel3_in 0 0 vdd vdd sel3 sky130_fd_sc_hd__buf_1
 Xbuf4 sel4_in 0 0 vdd vdd sel4 sky130_fd_sc_hd__buf_1
 Xbuf5 sel5_in 0 0 vdd vdd sel5 sky130_fd_sc_hd__buf_1
 
+* DITHER LEVEL LINES
+* Levels 1 to 3 run in the windows of sel1 to sel3 with preset asserted, level 0 at every other time.
+Vlevel0 level0_in 0 pwl(0 0 10u {vdd} {settled} {vdd} {settled + 1u} 0
++ {settled + 3*window} 0 {settled + 3*window + 1u} {vdd})
+Vlevel1 level1_in 0 pwl(0 0 {settled} 0 {settled + 1u} {vdd} {settled + window} {vdd} {settled + window + 1u} 0)
+Vlevel2 level2_in 0 pwl(0 0 {settled + window} 0 {settled + window + 1u} {vdd}
++ {settled + 2*window} {vdd} {settled + 2*window + 1u} 0)
+Vlevel3 level3_in 0 pwl(0 0 {settled + 2*window} 0 {settled + 2*window + 1u} {vdd}
++ {settled + 3*window} {vdd} {settled + 3*window + 1u} 0)
+Xbuf_level0 level0_in 0 0 vdd vdd level0 sky130_fd_sc_hd__buf_1
+Xbuf_level1 level1_in 0 0 vdd vdd level1 sky130_fd_sc_hd__buf_1
+Xbuf_level2 level2_in 0 0 vdd vdd level2 sky130_fd_sc_hd__buf_1
+Xbuf_level3 level3_in 0 0 vdd vdd level3 sky130_fd_sc_hd__buf_1
+
 * CHARGE PUMP CONTROLS
 * No steps are taken.
 Vpreset_in preset_in 0 pwl(0 0 10u {vdd} {release} {vdd} {release + 1u} 0)
@@ -67,7 +81,7 @@ Xbuf_preset preset_in 0 0 vdd vdd preset sky130_fd_sc_hd__buf_1
 Vpreset vpreset 0 {vpreset}
 
 * DEVICES UNDER TEST
-Xosc vdd 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 hold ref refb oscillator
+Xosc vdd 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 level0 level1 level2 level3 hold ref refb oscillator
 Xpump vdd 0 ib_cp up down step0 step1 step2 step3 preset vpreset hold charge_pump
 Xbuffer vdd 0 ib_buf hold u buffer
 

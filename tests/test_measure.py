@@ -333,11 +333,13 @@ SCHEDULE = {"steady": 0.51e-3, "settled": 1.21e-3, "window": 0.4e-3, "released":
 
 
 def oscillator_trace(frequency=9e3, amplitude=0.076, errors=None, states=2, startup=None,
-                     output=(0.075, 0.0015, 0.006), released_output=None, step=0.5e-6):
+                     output=(0.075, 0.0015, 0.006), released_output=None, step=0.5e-6,
+                     envelope=None, levels=(1.0, 1.0, 1.0)):
     """hold, u and ref of the oscillator bench with known lags and harmonics.
 
     errors holds the error of every window's lag in degrees, in the bench's window order. Before
-    startup the swing at hold is a fifth of its final value.
+    startup the swing at hold is a fifth of its final value. envelope, a function of time, scales
+    the swing at hold instead. levels scales u in the windows of sel1 to sel3 with preset asserted.
     """
     settled, window, released = SCHEDULE["settled"], SCHEDULE["window"], SCHEDULE["released"]
     release = settled + 5 * window
@@ -347,8 +349,11 @@ def oscillator_trace(frequency=9e3, amplitude=0.076, errors=None, states=2, star
     errors = [0.0] * len(ends) if errors is None else errors
     time = numpy.arange(0, ends[-1] + 20e-6, step)
     angle = 2 * math.pi * frequency * time
-    envelope = numpy.ones_like(time) if startup is None else numpy.where(time < startup, 0.2, 1.0)
-    hold = 0.65 + amplitude * envelope * numpy.sin(angle)
+    if envelope is not None:
+        swing = envelope(time)
+    else:
+        swing = numpy.ones_like(time) if startup is None else numpy.where(time < startup, 0.2, 1.0)
+    hold = 0.65 + amplitude * swing * numpy.sin(angle)
 
     lag = numpy.zeros_like(time)
     begin = 0.0
@@ -361,6 +366,9 @@ def oscillator_trace(frequency=9e3, amplitude=0.076, errors=None, states=2, star
 
     first, second, third = output
     asserted = first * numpy.sin(angle) + second * numpy.sin(2 * angle + 0.3) + third * numpy.sin(3 * angle + 1.0)
+    for level, scale in enumerate(levels, start=1):
+        inside = (time > settled + (level - 1) * window) & (time <= settled + level * window)
+        asserted = numpy.where(inside, scale * asserted, asserted)
     if released_output is None:
         out = 0.65 + asserted
     else:
@@ -428,6 +436,70 @@ def test_startup_ends_at_the_first_crossing_of_ninety_percent(tmp_path):
     result = run_oscillator(tmp_path, trace, states=1)
     expected = 200e-6 + period * (0.5 + math.asin(0.9) / (2 * math.pi)) - RAMP_END
     assert result["startup_ms"] == pytest.approx(1e3 * expected, abs=1e-4)
+
+
+def test_settling_of_an_exponential_envelope(tmp_path):
+    # 30% high at the ramp end, falling with 100 us: within 2% from 100 us * ln 15 on, and the
+    # last one-period window outside the band ends about half a period later
+    period = 1 / 9e3
+    trace = oscillator_trace(envelope=lambda time: 1 + 0.3 * numpy.exp(-numpy.maximum(time - RAMP_END, 0) / 100e-6))
+    result = run_oscillator(tmp_path, trace)
+    expected = 100e-6 * math.log(15) + period / 2
+    assert result["settle_ms"] == pytest.approx(1e3 * expected, abs=1e3 * period / 4)
+
+
+def test_settling_of_a_rising_envelope(tmp_path):
+    period = 1 / 9e3
+    trace = oscillator_trace(envelope=lambda time: 1 - 0.5 * numpy.exp(-numpy.maximum(time - RAMP_END, 0) / 150e-6))
+    result = run_oscillator(tmp_path, trace)
+    expected = 150e-6 * math.log(25) + period / 2
+    assert result["settle_ms"] == pytest.approx(1e3 * expected, abs=1e3 * period / 4)
+
+
+def bumped_envelope(early, late):
+    """Envelope at 1 with bumps of 40 us at 200 and 600 us."""
+    def envelope(time):
+        bumps = early * numpy.exp(-(((time - 200e-6) / 40e-6) ** 2))
+        return 1 + bumps + late * numpy.exp(-(((time - 600e-6) / 40e-6) ** 2))
+    return envelope
+
+
+def test_settling_ends_after_the_last_excursion_in_both_orders(tmp_path):
+    period = 1 / 9e3
+    for early, late in ((0.3, 0.08), (0.08, 0.3)):
+        result = run_oscillator(tmp_path, oscillator_trace(envelope=bumped_envelope(early, late)))
+        assert 1e-3 * result["settle_ms"] > 600e-6 - RAMP_END
+        # a window that holds the bump's flank beyond 60 us still leaves the band
+        assert 1e-3 * result["settle_ms"] < 660e-6 + period - RAMP_END
+
+
+def test_an_envelope_that_swings_for_good_is_not_settled(tmp_path):
+    trace = oscillator_trace(envelope=lambda time: 1 + 0.05 * numpy.sin(2 * math.pi * 1.5e3 * time))
+    result = run_oscillator(tmp_path, trace)
+    span = SCHEDULE["settled"] - RAMP_END
+    assert result["settle_ms"] > 1e3 * 0.9 * span
+
+
+def test_settling_span_of_a_few_periods_fails():
+    time = numpy.arange(0, 1e-3, 1e-6)
+    hold = 0.65 + 0.07 * numpy.sin(2 * math.pi * 9e3 * time)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, hold, 0.5e-3, 0.9e-3, 1 / 9e3)
+
+
+def test_window_amplitude_ignores_a_drift():
+    period = 1 / 9e3
+    time = numpy.arange(0, 4 * period, 0.2e-6)
+    hold = 0.65 + 0.07 * numpy.sin(2 * math.pi * time / period + 0.4) - 40.0 * time
+    assert measure.window_amplitude(time, hold, period, period) == pytest.approx(0.07, rel=2e-3)
+
+
+def test_dither_at_u_for_every_level(tmp_path):
+    for levels in ((0.8, 0.65, 0.5), (0.5, 0.65, 0.8)):
+        result = run_oscillator(tmp_path, oscillator_trace(output=(0.1, 0.0, 0.0), levels=levels))
+        assert result["amp_mv"] == pytest.approx(100, rel=2e-3)
+        for level, scale in enumerate(levels, start=1):
+            assert result[f"amp_level{level}_mv"] == pytest.approx(100 * scale, rel=2e-3)
 
 
 def with_bump(trace, center, height, width=20e-6):
@@ -501,6 +573,8 @@ def test_oscillator_figures_from_the_command_line(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert sum(line.startswith("phase_error_deg = ") for line in lines) == 12
     assert any(line.startswith("freq_khz = 9.0") for line in lines)
+    assert sum(line.startswith("settle_ms = ") for line in lines) == 1
+    assert sum(line.startswith("amp_level") for line in lines) == 3
 
 
 def test_no_dither_fails(tmp_path):
