@@ -117,3 +117,9 @@ def test_garbled_reports_become_failures_in_the_run(tmp_path, monkeypatch):
     run = crossings.collect("power", 0, "tt_hot", ["power"], ROWS)
     assert run["figures"][0]["verdict"] == "failed"
     assert "unreadable" in run["figures"][0]["note"]
+
+
+def test_the_closed_loop_runs_at_two_crossings_only():
+    at = [corner for corner, _ in crossings.CROSSINGS if crossings.runs_at("channel_lock", corner)]
+    assert at == ["ss_cold_rc_high", "ff_hot_vdd_low"]
+    assert all(crossings.runs_at("oscillator", corner) for corner, _ in crossings.CROSSINGS)

@@ -24,20 +24,31 @@ CROSSINGS = [
 # bench, whether its sampled rows are left out, rows that it must give
 BENCHES = [
     ("oscillator", False, ["frequency", "frequency_margin", "oscillator_startup", "dither_amplitude",
-                       "reference_phase", "dither_second_harmonic"]),
+                       "dither_level_default", "dither_level_1", "dither_level_2", "dither_level_3",
+                       "amplitude_settling", "reference_phase", "dither_second_harmonic",
+                       "dither_third_harmonic"]),
     ("power_up", False, ["power_up_excursion"]),
     ("power_cycle", False, ["power_cycle_excursion"]),
     ("j1_reach", False, ["j1_reach", "j1_reach_divider"]),
-    ("dither_purity", False, ["dither_purity"]),
-    ("lowpass_tune", False, ["lowpass_tune_purity"]),
+    ("dither_purity", False, ["dither_purity", "dither_purity_tracking"]),
+    ("lowpass_tune", False, ["lowpass_tune_purity", "lowpass_tune_tracking"]),
     ("multiplier_offset", True, ["multiplier_offset_nominal"]),
     ("comparator_offset", True, ["comparator_offset_raw_nominal", "comparator_offset_residual_nominal"]),
     ("path_offset", True, ["path_offset_nominal"]),
     ("buffer_stability", False, ["buffer_stability"]),
-    ("power", False, ["power"]),
+    ("power", False, ["power", "power_budget"]),
+    ("channel_lock", False, ["lock", "lock_divider"]),
 ]
 
+# The closed loop runs only at the crossing of each process end with the low supply and the
+# other res and cap corner, where the dither and the lowpass move furthest apart.
+ONLY_AT = {"channel_lock": ["ss_cold_rc_high", "ff_hot_vdd_low"]}
+
 CLOSED_LOOP = ["function_typical", "lock", "small_metric", "small_metric_mismatch", "small_metric_3mv"]
+
+
+def runs_at(bench, corner):
+    return corner in ONLY_AT.get(bench, [corner])
 
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -266,9 +277,11 @@ def write_doc(runs, path):
         "divider that the channel's own pre-runs find for J1 = 50 mV from each start point, which",
         "the project row lock_divider holds at 0.9 or less at the locked corners.",
         "",
-        "The closed-loop channel benches (channel_lock, channel_small, channel_small_mm and",
-        "channel_stretch) were not run at the crossings, so their rows are listed as not run.",
-        "Each of them runs a 5 ms closed loop for every start side, two to three CPU minutes each.",
+        "channel_lock, a 5 ms closed loop from each start side, runs at ss_cold_rc_high and",
+        "ff_hot_vdd_low, the crossings of each process end with the low supply and the other res",
+        "and cap corner. The other closed-loop benches (channel_small, channel_small_mm and",
+        "channel_stretch) and channel_lock at the other crossings were not run, so their rows are",
+        "listed as not run.",
         "",
     ]
 
@@ -285,7 +298,10 @@ def write_doc(runs, path):
                 result = figure["verdict"] if figure["verdict"] != "failed" else f"failed ({figure['note']})"
                 lines += [f"   * - {figure['row']}", f"     - {figure['bar']}", f"     - {worst}",
                           f"     - {values}", f"     - {result}", f"     - ``{run['command']}``"]
+        judged = {figure["row"] for run in runs if run["corner"] == corner for figure in run["figures"]}
         for name in CLOSED_LOOP:
+            if name in judged:
+                continue
             lines += [f"   * - {name}", "     - see the limits", "     - none", "     - none",
                       "     - not run (closed loop, too long)", "     - none"]
         lines.append("")
@@ -298,7 +314,10 @@ def write_doc(runs, path):
     for bench, _, _ in BENCHES:
         lines.append(f"   * - {bench}")
         for corner, _ in CROSSINGS:
-            run = next(run for run in runs if run["bench"] == bench and run["corner"] == corner)
+            run = next((run for run in runs if run["bench"] == bench and run["corner"] == corner), None)
+            if run is None:
+                lines.append("     - not run")
+                continue
             cpu = "none" if run["cpu_s"] is None else f"{run['cpu_s']:.0f} s"
             lines.append(f"     - {cpu}")
     lines.append("   * - all benches")
@@ -323,7 +342,8 @@ def main(argv=None):
 
     rows = load_rows(CONFIG)
     work = [(bench, nominal, corner) for bench, nominal, _ in BENCHES for corner, _ in CROSSINGS
-            if (not args.bench or bench in args.bench) and (not args.corner or corner in args.corner)]
+            if runs_at(bench, corner)
+            and (not args.bench or bench in args.bench) and (not args.corner or corner in args.corner)]
     if args.resume:
         work = [(bench, nominal, corner) for bench, nominal, corner in work
                 if not os.path.exists(f"{OUT}/{bench}/{corner}.status")]
@@ -335,7 +355,7 @@ def main(argv=None):
                 print(f"{bench} at {corner}: exit {job.result()}", flush=True)
 
     runs = [collect(bench, nominal, corner, expected, rows)
-            for bench, nominal, expected in BENCHES for corner, _ in CROSSINGS]
+            for bench, nominal, expected in BENCHES for corner, _ in CROSSINGS if runs_at(bench, corner)]
     write_doc(runs, DOC)
 
     broken = [(run["bench"], run["corner"], figure["row"], figure["note"])
