@@ -89,8 +89,9 @@ offset-breakdown: rtl gds
 	done
 
 # MODEL RECORDS
-# Outside CI: lock time of the model against start offset, start J1 and gain code at each corner,
-# with parameters from the model bench's block runs at that corner.
+# Outside CI: lock time of the model for every run length of the adaptive step from 4 to 16, against
+# start offset, gain code and a move of the optimum at each corner, with parameters from the model
+# bench's block runs at that corner.
 model-records: rtl gds
 	$(PYTHON) model/records.py --out doc/model_records.rst
 

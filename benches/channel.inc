@@ -41,14 +41,14 @@ Vblank blank_src 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
 Rblank blank_src blank 1k
 
 * STATIC PINS
-* phase_sel 00, phase_inv 0, gain 01 (5 mV a decision), lpf_tune 00
+* phase_sel 00, phase_inv 0, gain 01 (5 mV final step), lpf_tune 00, level 00
 Vlow pin_low 0 0
 Vhigh pin_high 0 {vdd}
 Vpreset vpreset 0 {vstart}
 
 * LOGIC
-abridge_in [blank run rst_n dec pin_low pin_low pin_low pin_low pin_high pin_low pin_low]
-+ [d_blank d_run d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0] bridge_in
+abridge_in [blank run rst_n dec pin_low pin_low pin_low pin_low pin_high pin_low pin_low pin_low pin_low]
++ [d_blank d_run d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0 d_level1 d_level0] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 * The clock reaches only the sequencer, which runs here as RTL, so it is a digital source with
 * the edges that the former 100 ns analog clock gave at the bridge threshold. With the analog
@@ -58,20 +58,21 @@ aclock [d_clock] clock_40k
 .model clock_40k d_source(input_file="$ROOT/build/rtl/clock_40k.txt")
 agate [d_clock d_run] d_clk gate
 .model gate d_and(rise_delay=1n fall_delay=1n)
-asequencer [d_blank d_clk d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0]
+asequencer [d_blank d_clk d_rst_n d_dec d_ps1 d_ps0 d_inv d_gain1 d_gain0 d_tune1 d_tune0 d_level1 d_level0]
 + [d_az d_az_clamp d_strobe d_up d_down d_preset d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
-+ d_step3 d_step2 d_step1 d_step0 d_tune3 d_tune2 d_tune1 d_tune0o] sequencer
++ d_step3 d_step2 d_step1 d_step0 d_tune3 d_tune2 d_tune1 d_tune0o d_level3o d_level2o d_level1o d_level0o]
++ sequencer
 .model sequencer d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so"
 abridge_out [d_az d_az_clamp d_strobe d_up d_down d_preset d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
-+ d_step3 d_step2 d_step1 d_step0 d_tune3 d_tune2 d_tune1 d_tune0o]
++ d_step3 d_step2 d_step1 d_step0 d_tune3 d_tune2 d_tune1 d_tune0o d_level3o d_level2o d_level1o d_level0o]
 + [az az_clamp strobe up down preset sel5 sel4 sel3 sel2 sel1 sel0
-+ step3 step2 step1 step0 tune3 tune2 tune1 tune0] bridge_out
++ step3 step2 step1 step0 tune3 tune2 tune1 tune0 level3 level2 level1 level0] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
 * CHANNEL AND PLANT
 Xdut vdd 0 iref metric_p metric_n vpreset u dec
 + az az_clamp strobe up down preset sel0 sel1 sel2 sel3 sel4 sel5
-+ step0 step1 step2 step3 tune0 tune1 tune2 tune3 drawtune
++ step0 step1 step2 step3 tune0 tune1 tune2 tune3 level0 level1 level2 level3 drawtune
 Xplant plant_in metric_p metric_n 0 plant divider={divider}
 
 * PLANT LINK

@@ -3,10 +3,10 @@
 
 prerun: the first harmonic of the metric over the last dither period before a given time, and the
 divider ratio that scales it to the target. start: J1 of a closed loop halted just after preset
-falls, whether it is on target, and the divider for another start. closed: u_start_mv, j1_start_mv
-and err_mv. start and closed fail on a second rising reference edge within one dither period after
-start-up. lock time: when u, averaged over a dither period, enters the band around the optimum
-for good.
+falls, whether it is on target, and the divider for another start. closed: u_start_mv,
+j1_start_mv, err_mv and lock_time_ms. start and closed fail on a second rising reference edge
+within one dither period after start-up. lock time: when u, averaged over a dither period, enters
+the band around the optimum for good.
 oscillator: frequency, start-up, dither at u with its harmonics, the peak of u before preset is
 released and the lag of every phase code. search: the next tone amplitude of the path offset
 search, and the path offset once it is done.
@@ -251,9 +251,14 @@ def start(path, target, vdd, divider, previous=None):
 
 
 def closed(path, target, vdd, optimum, end):
+    """Start figures, and the error at end and the lock time of a side that starts on its J1.
+
+    The lock time counts from time zero of the trace, as the model's does, and is left out when u
+    is outside the lock band at the end of the run.
+    """
     trace = read_trace(path, ["preset", "ref", "metric", "u"])
     level = vdd / 2
-    reference_period(trace, vdd)
+    period = reference_period(trace, vdd)
     j1, u_start = start_harmonic(trace, vdd)
     if trace["time"][-1] < end:
         raise ValueError("the run ends before the judging time")
@@ -262,6 +267,10 @@ def closed(path, target, vdd, optimum, end):
     result = {"u_start_mv": 1e3 * u_start, "j1_start_mv": 1e3 * j1}
     if on_target(target, j1):
         result["err_mv"] = 1e3 * abs(u_end - optimum)
+        try:
+            result["lock_time_ms"] = 1e3 * lock_time(trace["time"], trace["u"], optimum, period)
+        except ValueError:
+            pass
     return result
 
 
@@ -686,6 +695,8 @@ def main(argv=None):
         print(f"{name} = {value:.4f}")
     if "err_mv" not in result:
         print(f"note: J1 is {result['j1_start_mv']:.2f} mV, not within 3% of {1e3 * args.target:g} mV, no err_mv")
+    elif "lock_time_ms" not in result:
+        print("note: u is outside the lock band at the end of the run, no lock_time_ms")
     return 0
 
 

@@ -28,15 +28,15 @@ Vhigh pin_high 0 {vdd}
 Vpreset vpreset 0 0.9
 
 * LOGIC
-* phase_sel 00, phase_inv 0, gain 01, lpf_tune 00
-Xsequencer vdd 0 clk rst_n dec pin_low pin_low pin_low pin_low pin_high pin_low pin_low
+* phase_sel 00, phase_inv 0, gain 01, lpf_tune 00, level 00
+Xsequencer vdd 0 clk rst_n dec pin_low pin_low pin_low pin_low pin_high pin_low pin_low pin_low pin_low
 + az az_clamp strobe up down preset sel5 sel4 sel3 sel2 sel1 sel0
-+ step3 step2 step1 step0 tune3 tune2 tune1 tune0 sequencer_gates
++ step3 step2 step1 step0 tune3 tune2 tune1 tune0 level3 level2 level1 level0 sequencer_gates
 
 * CHANNEL AND PLANT
 Xdut vdd 0 iref metric_p metric_n vpreset u dec
 + az az_clamp strobe up down preset sel0 sel1 sel2 sel3 sel4 sel5
-+ step0 step1 step2 step3 tune0 tune1 tune2 tune3 drawtune
++ step0 step1 step2 step3 tune0 tune1 tune2 tune3 level0 level1 level2 level3 drawtune
 Xplant u metric_p metric_n 0 plant divider=0.9
 
 .save i(vdd) v(u) v(preset)

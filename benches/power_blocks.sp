@@ -34,10 +34,11 @@ Vhigh pin_high 0 {vdd}
 Vpreset vpreset 0 0.9
 
 * LOGIC
-* phase_sel 00, phase_inv 0, gain 01, lpf_tune 00
-Xsequencer vdd_logic 0 clk rst_n dec pin_low pin_low pin_low pin_low pin_high pin_low pin_low
+* phase_sel 00, phase_inv 0, gain 01, lpf_tune 00, level 00
+Xsequencer vdd_logic 0 clk rst_n dec pin_low pin_low pin_low pin_low pin_high pin_low pin_low pin_low pin_low
 + seq_az seq_az_clamp seq_strobe seq_up seq_down seq_preset seq_sel5 seq_sel4 seq_sel3 seq_sel2 seq_sel1 seq_sel0
-+ seq_step3 seq_step2 seq_step1 seq_step0 seq_tune3 seq_tune2 seq_tune1 seq_tune0 sequencer_gates
++ seq_step3 seq_step2 seq_step1 seq_step0 seq_tune3 seq_tune2 seq_tune1 seq_tune0
++ seq_level3 seq_level2 seq_level1 seq_level0 sequencer_gates
 
 * SUPPLY BRANCHES
 * one 0 V source a block, so each block's own supply current is read
@@ -73,6 +74,10 @@ Xdrv_tune0 seq_tune0 0 0 vdd_drivers vdd_drivers tune0 sky130_fd_sc_hd__buf_1
 Xdrv_tune1 seq_tune1 0 0 vdd_drivers vdd_drivers tune1 sky130_fd_sc_hd__buf_1
 Xdrv_tune2 seq_tune2 0 0 vdd_drivers vdd_drivers tune2 sky130_fd_sc_hd__buf_1
 Xdrv_tune3 seq_tune3 0 0 vdd_drivers vdd_drivers tune3 sky130_fd_sc_hd__buf_1
+Xdrv_level0 seq_level0 0 0 vdd_drivers vdd_drivers level0 sky130_fd_sc_hd__buf_1
+Xdrv_level1 seq_level1 0 0 vdd_drivers vdd_drivers level1 sky130_fd_sc_hd__buf_1
+Xdrv_level2 seq_level2 0 0 vdd_drivers vdd_drivers level2 sky130_fd_sc_hd__buf_1
+Xdrv_level3 seq_level3 0 0 vdd_drivers vdd_drivers level3 sky130_fd_sc_hd__buf_1
 
 * BLOCKS
 * as in the top cell, with its wire estimates

@@ -4,6 +4,7 @@
 + seq_az seq_az_clamp seq_strobe seq_up seq_down seq_preset
 + seq_sel0 seq_sel1 seq_sel2 seq_sel3 seq_sel4 seq_sel5
 + seq_step0 seq_step1 seq_step2 seq_step3 seq_tune0 seq_tune1 seq_tune2 seq_tune3
++ seq_level0 seq_level1 seq_level2 seq_level3
 
 * LOGIC DRIVERS
 * every sequencer output reaches the analog blocks through a kit buffer on vdd
@@ -27,6 +28,10 @@ Xdrv_tune0 seq_tune0 vss vss vdd vdd tune0 sky130_fd_sc_hd__buf_1
 Xdrv_tune1 seq_tune1 vss vss vdd vdd tune1 sky130_fd_sc_hd__buf_1
 Xdrv_tune2 seq_tune2 vss vss vdd vdd tune2 sky130_fd_sc_hd__buf_1
 Xdrv_tune3 seq_tune3 vss vss vdd vdd tune3 sky130_fd_sc_hd__buf_1
+Xdrv_level0 seq_level0 vss vss vdd vdd level0 sky130_fd_sc_hd__buf_1
+Xdrv_level1 seq_level1 vss vss vdd vdd level1 sky130_fd_sc_hd__buf_1
+Xdrv_level2 seq_level2 vss vss vdd vdd level2 sky130_fd_sc_hd__buf_1
+Xdrv_level3 seq_level3 vss vss vdd vdd level3 sky130_fd_sc_hd__buf_1
 
 * BLOCKS
 Xbias vdd vss iref ib_osc ib_mul ib_lpf ib_cmp ib_cp ib_buf bias

@@ -264,8 +264,8 @@ the fix and the bench or run that now covers it, or says that the fix is not bui
        takes 2.9 to 3.7 ms from 250 mV.
      - minor
      - The adaptive step, with the gain pin as its final step (P1).
-     - Not built yet. Model records over start offset, gain code and K, and lock_time from
-       channel_lock at every corner.
+     - Built. lock_time from channel_lock at every corner (at most 2.6 ms) and the model's records
+       over K, start offset and gain code (Records of the adaptive step).
    * - F20
      - The committed lock plot predated the start-up clamp, and ``make sim`` rewrote that tracked
        file.
@@ -280,8 +280,8 @@ the fix and the bench or run that now covers it, or says that the fix is not bui
      - critical
      - K at least 3 D + 2 at the slowest corner, chosen from the model's records, and a lock-time
        budget of 2.6 ms.
-     - Not built yet. Model records over K at every corner, lock_time from channel_lock, and the
-       sequencer bench over every gear transition.
+     - Built with K = 12. The model's records over K at every corner, lock_time from channel_lock,
+       and sequencer_bench over every gear transition with the planted run_count_carry fault.
    * - P2
      - A bare integrator setting the ring's gain makes an undamped amplitude loop, because the
        envelope already integrates.

@@ -11,16 +11,19 @@ equation:
 - Reference. ``ref = sign(sin(θ - lag))``, with one lag for each one-hot ``sel`` index.
 - Plant. ``J = k J_dc(u)``, where ``J_dc`` is the bench plant's DC curve at divider 1, read as a
   table, and k is the divider that gives the start J1. The plant's 10 MOhm and 10 pF load is
-  inside the buffer's settling.
+  inside the buffer's settling. For the records the optimum can move along u by ``shift`` at
+  ``shift_time`` (plusargs), which reads the table at ``u - shift`` from then on.
 - Coupling. A first-order high-pass of time constant ``tau_coupling`` (Cac and its bias).
 - Multiplier. ``p = G ref v_coupled``, a gain and the squared reference.
 - Lowpass. ``H(s) = (b2 s² + b1 s + b0) / (s³ + a2 s² + a1 s + a0)`` with unit DC gain, in
   controllable canonical state-space form, s in units of 2π 10 kHz times the tune code's scale.
   The transistor filter limits near ±300 mV at its output, which the model leaves out.
-- Comparator. On the rising edge of strobe, ``dec = (y > V_res)``, where ``V_res`` is the
-  residual offset after auto-zero at the comparator's input.
+- Comparator. On the rising edge of strobe, ``dec = (y(t - t_lag) > V_res)``, where ``V_res`` is
+  the residual offset after auto-zero at the comparator's input and ``t_lag`` is the path's
+  large-signal lag (below).
 - Charge pump. During an up or down pulse, hold ramps by one step, ``s(h) = s0 + s1 (h - 0.9 V)``
-  for each direction, scaled by 0.5, 1, 2 or 4 for the gain code. While preset is asserted, hold
+  for each direction, scaled by 0.5, 1, 2 or 4 for the step code that the sequencer's adaptive
+  step gives. While preset is asserted, hold
   relaxes to vpreset with the 20 MOhm preset path's time constant, and before the start-up clamp
   lets go it equals vpreset.
 - Buffer. ``u`` follows hold and the dither with one time constant ``tau_buffer``.
@@ -45,6 +48,8 @@ tau_buffer             AC of the buffer with the plant on u, phase at f_d       
 s0, s1 (up and down)   Charge pump with Cc's capacitance and the buffer, 25 up and     steps.sp
                        25 down pulses from 250 mV below u_opt
 V_res                  Comparator offset bench, residual after auto-zero               comparator_offset.sp
+t_lag (path_lag)       Multiplier, lowpass and comparator with the slot clocks, J1     ramp.sp
+                       ramped from 50 mV through zero at 4 mV a decision
 v_noise (records)      .noise of the static path at the lowpass output                 blocks.sp
 =====================  ==============================================================  ==========
 
@@ -52,6 +57,16 @@ The lowpass transfer is fitted by linear least squares on ``N - H D`` (Levy), re
 last denominator, from 20 Hz to 60 kHz. At tt the poles are at -1341 ± 3336j Hz and -2840 Hz
 and the zero pair at 18.7 kHz, with a largest deviation under 0.1% of the DC gain (the sign-off
 run of revision 2a8586e, schematic blocks and extracted comparator).
+
+The transistor path lags its own linear fit when J1 falls from a large value. In the ramp deck
+the lowpass output sits on its limit (160 to 165 mV at the three corners) while J1 falls from
+50 mV, and then crosses zero later than the fitted path does on the same tone, both read at the
+strobes. The difference is ``path_lag`` (table below). With a 5 mV step the loop came through the
+optimum slowly and the lag hardly showed, but at 20 mV a decision it costs one more decision of
+overshoot. The model therefore hands the comparator the fitted output ``path_lag`` late. It is a
+large-signal effect: the same deck run by hand at tt with the tone and its ramp scaled to 5 mV
+gave 6.4 us. The model, which applies it at every level, slightly overstates the loop delay at
+lock.
 
 Agreement
 ---------
@@ -62,19 +77,19 @@ the transistor channel once from 250 mV below u_opt with J1 = 50 mV (the channel
 start side), then the model from the same start, and prints ``lock_time_error_pct``, the
 difference of the two lock times relative to the transistors'.
 
-======== ================ =========== =====
-Corner   Transistors, ms  Model, ms   Error
-======== ================ =========== =====
-tt       2.927            3.037       3.8%
-ss_cold  2.917            2.854       2.2%
-ff_hot   3.947            3.686       6.6%
-======== ================ =========== =====
+======== ================ =========== ===== ============
+Corner   Transistors, ms  Model, ms   Error path_lag, us
+======== ================ =========== ===== ============
+tt       2.160            2.258       4.5%  62.5
+ss_cold  2.292            2.223       3.0%  64.5
+ff_hot   2.021            2.000       1.0%  25.7
+======== ================ =========== ===== ============
 
-These figures come from the sign-off run that .ci/run made on a clean clone of revision 2a8586e,
-on the schematic with the comparator extracted. A model run takes under a second; the bench's CPU
-time is almost all in the transistor closed loop. The model has no limiting in the lowpass, and
-the multiplier's output clamp, added in that revision, moved the transistor lock times by under
-0.05 ms.
+These figures come from ``signoff sim signoff/drawtune.toml model --corner CORNER`` at each corner
+on the revision that added the adaptive step, on the schematic with the comparator extracted.
+Without path_lag the same runs gave 18.1%, 25.3% and 17.2% (the model at 1.77, 1.71 and 1.67
+ms). With the fixed step, the sign-off run of revision 2a8586e had given 3.8%, 2.2% and 6.6%. A
+model run takes under a second; the bench's CPU time is almost all in the transistor closed loop.
 
 Planted fault
 -------------
@@ -90,18 +105,23 @@ Records
 -------
 
 ``make model-records`` runs the block decks at each corner (tools/model_records.toml) and then
-the model alone from each start offset, start J1 and gain code, to 10 ms. It writes
-doc/model_records.rst, which was made on the revision that added it. These runs draw the comparator's input noise afresh for every decision
-from the .noise estimate of the static path (``v_noise``, fixed seed), which the transistor
-transient and the agreement run do not have.
+the model alone, to 8 ms, for every run length K of the adaptive step from 4 to 16: from 250 and
+400 mV below and above u_opt at every gain code, and from 250 mV below with the optimum moved
+140 mV up at 3.5 ms. It writes doc/model_records.rst, which states the rule that chose K and was
+made on the revision that added the adaptive step. These runs draw the comparator's input noise
+afresh for every decision from the .noise estimate of the static path (``v_noise``, fixed seed),
+which the transistor transient and the agreement run do not have. The records run outside CI and
+took 22 minutes of wall time and 49 CPU minutes.
 
-- Lock time grows by 0.8 to 0.9 ms for every 100 mV of start offset at tt and ss_cold, and by
-  1.2 ms at ff_hot, where the step is smaller and the dither slower. At ff_hot a start 400 mV off
-  locks only after 5 ms.
-- Lock time does not depend on the start J1 from 3 to 50 mV. The comparator takes only the sign
-  of the lowpass output, so while u slews the decisions are the same at any metric gain, and the
-  noise flips decisions only near u_opt. The error at 5 ms stays within 12 mV at every J1 and
-  shows no trend with it.
-- Only gain code 1 (5 mV a decision) is designed for. At 2.5 mV the slew takes about 5 ms at tt
-  and longer at ff_hot. At 10 and 20 mV the limit cycle, about 2.5 steps, leaves the 25 mV band
-  at tt and ss_cold. At ff_hot, where the step is about 4.2 mV at code 1, code 2 locks in 2.3 ms.
+- From K = 12 on, every figure is the same at every corner, because the step never rises once it
+  has reached the gain code. At gain code 1 the model locks in 2.26 to 2.72 ms at tt, 2.22 to 2.57
+  ms at ss_cold and 1.97 to 2.46 ms at ff_hot over the four starts, the slowest from 400 mV.
+- Shorter run lengths raise the step again near the optimum. From K = 9 to 11 the step rises once
+  after reaching the gain code at tt and ss_cold, and from K = 6 to 8 several times, which delays
+  lock. At K = 4 and 5 the step toggles between 10 and 20 mV and the channel does not lock at tt
+  and ss_cold (P1).
+- Gain codes 2 and 3 keep the limit cycle of a 10 or 20 mV step, which leaves the 25 mV band at tt
+  and ss_cold, as with the fixed step. At ff_hot code 2 locks.
+- After the optimum moves 140 mV, the step rises after K equal decisions and the channel re-locks
+  in 1.4 to 1.8 ms at gain codes 0 and 1 with K = 12. A longer K delays the rise and the re-lock a
+  little.

@@ -15,7 +15,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(DRAWTUNE_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(DRAWTUNE_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# A few dozen cells: a fixed core with room for the power straps and the 21 pins.
+# A few dozen cells: a fixed core with room for the power straps and the 36 pins.
 export DIE_AREA = 0 0 90 90
 export CORE_AREA = 10 10 80 80
 export PLACE_DENSITY = 0.5

@@ -15,7 +15,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set data_inputs [get_ports {dec phase_sel[*] phase_inv gain[*] lpf_tune[*]}]
+set data_inputs [get_ports {dec phase_sel[*] phase_inv gain[*] lpf_tune[*] level[*]}]
 set outputs [all_outputs]
 
 # Inputs come from analog blocks and settings through kit buffers; each output drives a kit buffer

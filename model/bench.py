@@ -16,6 +16,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 TARGET_J1 = 0.05
+# J1 of the ramp deck: held, then through zero at 4 mV a decision
+RAMP_J1 = 0.05
+RAMP_START = 1e-3
+RAMP_RATE = 80.0
 START_OFFSET = 0.25
 RUN_END = 5.01e-3
 RAMP_END = 10e-6
@@ -172,13 +176,60 @@ def plant_divider(voltage, metric, start, amplitude, h2, h3, target=TARGET_J1):
     return target / j1
 
 
+def linear_path(parameters, f_d, end=2.5e-3, step=100e-9):
+    """Lowpass output of the model's linear path for the ramp deck's metric tone, on a grid of step."""
+    time = numpy.arange(int(end / step)) * step
+    amplitude = numpy.clip(RAMP_J1 - RAMP_RATE * (time - RAMP_START), -RAMP_J1, RAMP_J1)
+    metric = amplitude * numpy.sin(2 * math.pi * f_d * time)
+    reference = numpy.where(numpy.sin(2 * math.pi * f_d * time) >= 0, 1.0, -1.0)
+    scale = 2 * math.pi * parameters["f_norm"] * step
+    leak = step / parameters["tau_coupling"]
+    a0, a1, a2 = parameters["lp_a0"], parameters["lp_a1"], parameters["lp_a2"]
+    b0, b1, b2 = parameters["lp_b0"], parameters["lp_b1"], parameters["lp_b2"]
+    coupled = previous = state1 = state2 = state3 = 0.0
+    output = numpy.empty(len(time))
+    for index, value in enumerate(metric):
+        coupled += value - previous - coupled * leak
+        previous = value
+        product = parameters["path_gain"] * coupled * reference[index]
+        rate3 = product - a0 * state1 - a1 * state2 - a2 * state3
+        state1, state2, state3 = state1 + scale * state2, state2 + scale * state3, state3 + scale * rate3
+        output[index] = b0 * state1 + b1 * state2 + b2 * state3
+    return time, output
+
+
+def strobe_crossing(time, gradient, after=RAMP_START):
+    """Time at which the gradient, read at every strobe, first falls through zero after a given time.
+
+    The strobes rise 37.5 us into each 50 us decision from time zero, as in the ramp deck; the
+    crossing is interpolated between the two strobes around it.
+    """
+    strobes = numpy.arange(37.5e-6, time[-1], 50e-6)
+    samples = numpy.interp(strobes + 0.1e-6, time, gradient)
+    falls = numpy.nonzero((strobes[:-1] > after) & (samples[:-1] > 0) & (samples[1:] <= 0))[0]
+    if len(falls) == 0:
+        raise ValueError("the gradient does not fall through zero at a strobe after the ramp starts")
+    index = falls[0]
+    share = samples[index] / (samples[index] - samples[index + 1])
+    return float(strobes[index] + share * (strobes[index + 1] - strobes[index]))
+
+
+def path_lag(time, gradient, parameters, f_d):
+    """Lag of the transistor path's zero crossing behind that of the model's linear path."""
+    grid, linear = linear_path(parameters, f_d)
+    return strobe_crossing(time, gradient) - strobe_crossing(grid, linear)
+
+
 # MODEL RUN
 
-def build_model(folder):
+def build_model(folder, run_length=None):
+    """Compile the closed-loop top; run_length replaces the step rule's default."""
     build = folder / "model"
-    build.mkdir(exist_ok=True)
+    build.mkdir(parents=True, exist_ok=True)
     sources = [ROOT / "model/drawtune.sv", ROOT / "rtl/sequencer.sv", ROOT / "model/lock_run.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(build / "lock_run"), *map(str, sources)], check=True)
+    override = [f"-Plock_run.RUN_LENGTH={run_length}"] if run_length is not None else []
+    subprocess.run(["iverilog", "-g2012", *override, "-o", str(build / "lock_run"), *map(str, sources)],
+                   check=True)
     return build / "lock_run"
 
 
@@ -261,6 +312,11 @@ def block_parameters(folder, header, netlist, dither):
                                                       header, netlist))
     residual = printed(comparator, "residual_mv") * 1e-3
 
+    ramp = adapt((ROOT / "model/ramp.sp").read_text(), header, netlist)
+    ramp = ramp.replace(".param fd=9.3k", f".param fd={f_d:.6g}")
+    run_deck(folder, "ramp", ramp)
+    ramp_time, columns = read_columns(folder / "ramp.txt", ["gradient"])
+
     parameters = dict(dither)
     parameters.update({
         "tau_buffer": tau_buffer, "tau_coupling": tau_coupling,
@@ -269,6 +325,7 @@ def block_parameters(folder, header, netlist, dither):
         "v_residual": residual, "step_up": step_up, "step_down": step_down,
         "step_up_slope": step_up_slope, "step_down_slope": step_down_slope,
     })
+    parameters["path_lag"] = path_lag(ramp_time, columns["gradient"], parameters, f_d)
     parameters["plant_scale"] = plant_divider(voltage, metric, u_opt - START_OFFSET, parameters["a_d"],
                                               parameters["h2"], parameters["h3"])
     parameters["output_noise"] = output_noise

@@ -1,13 +1,16 @@
 // Real-number model of one drawtune channel around the sequencer RTL.
 `timescale 1ns / 1ps
 
-module drawtune_model (
+module drawtune_model #(
+    parameter int RUN_LENGTH = 12
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [1:0] phase_sel,
     input  logic       phase_inv,
     input  logic [1:0] gain,
     input  logic [1:0] lpf_tune,
+    input  logic [1:0] level,
     input  real        vpreset,
     output real        u,
     output logic       ref_square
@@ -40,6 +43,7 @@ module drawtune_model (
     real lp_b0        = 0.5;
     real lp_b1        = 0.0;
     real lp_b2        = 0.125;
+    real path_lag     = 62.5e-6;    // large-signal lag of the path beyond the linear fit, s
     real tune1        = 1.08;       // lowpass frequency scale of lpf_tune codes 1 to 3
     real tune2        = 0.93;
     real tune3        = 1.12;
@@ -56,6 +60,8 @@ module drawtune_model (
     real plant_peak   = 0.40;       // plant J(u) without a table: Gaussian, V
     real plant_center = 0.90;       // V
     real plant_sigma  = 0.25;       // V
+    real shift        = 0.0;        // move of the plant optimum along u, V
+    real shift_time   = 1.0;        // time of that move, s
 
     // PLANT TABLE
     // J(u) of the bench plant at divider 1, at plant_u0 + index * plant_du
@@ -100,6 +106,7 @@ module drawtune_model (
         if ($value$plusargs("lp_b0=%f", lp_b0)) ;
         if ($value$plusargs("lp_b1=%f", lp_b1)) ;
         if ($value$plusargs("lp_b2=%f", lp_b2)) ;
+        if ($value$plusargs("path_lag=%f", path_lag)) ;
         if ($value$plusargs("tune1=%f", tune1)) ;
         if ($value$plusargs("tune2=%f", tune2)) ;
         if ($value$plusargs("tune3=%f", tune3)) ;
@@ -113,6 +120,8 @@ module drawtune_model (
         if ($value$plusargs("tau_preset=%f", tau_preset)) ;
         if ($value$plusargs("clamp_time=%f", clamp_time)) ;
         if ($value$plusargs("plant_scale=%f", plant_scale)) ;
+        if ($value$plusargs("shift=%f", shift)) ;
+        if ($value$plusargs("shift_time=%f", shift_time)) ;
 
         // the table file holds the point count, the first u, the u step, then J at each point
         if ($value$plusargs("plant=%s", path)) begin
@@ -139,24 +148,27 @@ module drawtune_model (
     logic [5:0] sel;
     logic [3:0] step;
     logic [3:0] tune;
+    logic [3:0] dither_level;   // the oscillator's level switch; a_d is measured at the level in use
 
-    sequencer core (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .dec       (dec),
-        .phase_sel (phase_sel),
-        .phase_inv (phase_inv),
-        .gain      (gain),
-        .lpf_tune  (lpf_tune),
-        .az        (az),
-        .az_clamp  (az_clamp),
-        .strobe    (strobe),
-        .up        (up),
-        .down      (down),
-        .preset    (preset),
-        .sel       (sel),
-        .step      (step),
-        .tune      (tune)
+    sequencer #(.RUN_LENGTH(RUN_LENGTH)) core (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .dec          (dec),
+        .phase_sel    (phase_sel),
+        .phase_inv    (phase_inv),
+        .gain         (gain),
+        .lpf_tune     (lpf_tune),
+        .level        (level),
+        .az           (az),
+        .az_clamp     (az_clamp),
+        .strobe       (strobe),
+        .up           (up),
+        .down         (down),
+        .preset       (preset),
+        .sel          (sel),
+        .step         (step),
+        .tune         (tune),
+        .dither_level (dither_level)
     );
 
     // STATIC DECODES
@@ -210,12 +222,23 @@ module drawtune_model (
     real state2 = 0.0;
     real state3 = 0.0;
     real gradient = 0.0;        // lowpass output, V
+    real gradient_seen = 0.0;   // the lowpass output path_lag earlier, as the comparator sees it
     real omega;
     real buffer_phase;
     real scale;
     real rate1;
     real rate2;
     real rate3;
+
+    // LAG LINE
+    // The transistor path crosses zero later than its linear fit when J1 ramps down from a large
+    // value, so the comparator is given the fitted output path_lag late.
+    localparam int LAG_TAPS = 4096;
+    real    lag_line [0:LAG_TAPS-1];
+    integer lag_index = 0;
+    integer lag_steps;
+
+    initial for (int index = 0; index < LAG_TAPS; index++) lag_line[index] = 0.0;
 
     initial begin
         hold = vpreset;
@@ -253,7 +276,7 @@ module drawtune_model (
         u = u + (hold + hold_dither - u) * DT / tau_buffer;
 
         // PLANT AND COUPLING
-        metric = plant_scale * plant_dc(u);
+        metric = plant_scale * plant_dc(t < shift_time ? u : u - shift);
         coupled = coupled + (metric - metric_previous) - coupled * DT / tau_coupling;
         metric_previous = metric;
 
@@ -269,6 +292,14 @@ module drawtune_model (
         state2 = state2 + scale * DT * rate2;
         state3 = state3 + scale * DT * rate3;
         gradient = lp_b0 * state1 + lp_b1 * state2 + lp_b2 * state3;
+
+        // LAG
+        lag_steps = $rtoi(path_lag / DT + 0.5);
+        if (lag_steps < 0) lag_steps = 0;
+        if (lag_steps > LAG_TAPS - 1) lag_steps = LAG_TAPS - 1;
+        lag_line[lag_index] = gradient;
+        gradient_seen = lag_line[(lag_index - lag_steps + LAG_TAPS) % LAG_TAPS];
+        lag_index = (lag_index + 1) % LAG_TAPS;
     end
 
     // COMPARATOR
@@ -279,7 +310,7 @@ module drawtune_model (
 
     always @(posedge strobe) begin
         noise_sample = v_noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
-        dec <= gradient + noise_sample > v_residual;
+        dec <= gradient_seen + noise_sample > v_residual;
     end
 
 endmodule

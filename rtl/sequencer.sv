@@ -1,7 +1,9 @@
-// Slot sequencer, preset timer and static decodes of one drawtune channel.
+// Slot sequencer, preset timer, adaptive step and static decodes of one drawtune channel.
 `timescale 1ns / 1ps
 
-module sequencer (
+module sequencer #(
+    parameter int RUN_LENGTH = 12          // equal decisions in a row that raise the step
+) (
     input  logic       clk,          // 40 kHz, 50% duty
     input  logic       rst_n,
     input  logic       dec,          // comparator static output
@@ -9,6 +11,7 @@ module sequencer (
     input  logic       phase_inv,
     input  logic [1:0] gain,
     input  logic [1:0] lpf_tune,
+    input  logic [1:0] level,
     output logic       az,
     output logic       az_clamp,
     output logic       strobe,
@@ -17,7 +20,8 @@ module sequencer (
     output logic       preset,
     output logic [5:0] sel,          // one-hot, lag of 60 * index degrees
     output logic [3:0] step,         // one-hot, 2.5 5 10 20 mV
-    output logic [3:0] tune          // one-hot, tune[0] nominal
+    output logic [3:0] tune,         // one-hot, tune[0] nominal
+    output logic [3:0] dither_level  // one-hot, dither_level[0] the default 100 mV
 );
 
     localparam int PRESET_PERIODS = 16;
@@ -81,6 +85,56 @@ module sequencer (
             step_down <= 1'b0;
         end
 
+    // ADAPTIVE STEP
+    // The gear moves on the rising edge that opens S2, one slot after the pulse of the decision
+    // that moved it and two before the next pulse, so step is still during every pulse and the
+    // newly selected leg settles in S2 and S3. A reversal makes its own pulse with the old step.
+    localparam int RUN_BITS = $clog2(RUN_LENGTH + 1);
+
+    logic [1:0]          gear;           // step code, 3 for 20 mV
+    logic [1:0]          gear_next;
+    logic [RUN_BITS-1:0] run;            // equal decisions since the last reversal or rise
+    logic [RUN_BITS-1:0] run_next;
+    logic                last_up;        // direction of the previous decision
+    logic                have_last;
+
+    wire decided  = step_up | step_down;
+    wire reversal = have_last && (step_up != last_up);
+
+    always_comb begin
+        gear_next = gear;
+        run_next  = run;
+        if (decided) begin
+            if (reversal) begin
+                gear_next = (gear > gain) ? gear - 2'd1 : gain;
+                run_next  = RUN_BITS'(1);
+            end else if (run == RUN_BITS'(RUN_LENGTH - 1)) begin
+                gear_next = (gear == 2'd3) ? gear : gear + 2'd1;
+                run_next  = '0;
+            end else begin
+                run_next  = run + RUN_BITS'(1);
+            end
+        end
+        if (gear_next < gain) gear_next = gain;
+    end
+
+    always_ff @(posedge clk or negedge rst_core_n)
+        if (!rst_core_n) begin
+            gear      <= 2'd3;
+            run       <= '0;
+            last_up   <= 1'b0;
+            have_last <= 1'b0;
+            step      <= 4'b1000;
+        end else if (rise_phase) begin
+            gear      <= gear_next;
+            run       <= run_next;
+            step      <= 4'b0001 << gear_next;
+            if (decided) begin
+                last_up   <= step_up;
+                have_last <= 1'b1;
+            end
+        end
+
     // STATIC DECODES
     logic [2:0] lag_index;
 
@@ -95,13 +149,13 @@ module sequencer (
 
     always_ff @(posedge clk or negedge rst_core_n)
         if (!rst_core_n) begin
-            sel  <= 6'b000001;
-            step <= 4'b0010;
-            tune <= 4'b0001;
+            sel          <= 6'b000001;
+            tune         <= 4'b0001;
+            dither_level <= 4'b0001;
         end else begin
-            sel  <= 6'b000001 << lag_index;
-            step <= 4'b0001 << gain;
-            tune <= 4'b0001 << lpf_tune;
+            sel          <= 6'b000001 << lag_index;
+            tune         <= 4'b0001 << lpf_tune;
+            dither_level <= 4'b0001 << level;
         end
 
     // OUTPUTS

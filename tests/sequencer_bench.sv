@@ -18,8 +18,10 @@ module sequencer_bench;
     localparam logic [3:0] CLAMP_SLOTS  = 4'b0001;
     localparam logic [3:0] STROBE_SLOTS = 4'b1000;
     localparam logic [5:0] SEL_RESET    = 6'b000001;
-    localparam logic [3:0] STEP_RESET   = 4'b0010;
+    localparam logic [3:0] STEP_RESET   = 4'b1000;
     localparam logic [3:0] TUNE_RESET   = 4'b0001;
+    localparam logic [3:0] LEVEL_RESET  = 4'b0001;
+    localparam int         TOP_GEAR     = 3;
 
     // CHANNEL
     // Every logic input starts unknown and stays so until reset has been asserted.
@@ -29,14 +31,20 @@ module sequencer_bench;
     logic       phase_inv;
     logic [1:0] gain;
     logic [1:0] lpf_tune;
+    logic [1:0] level;
     real        vpreset = 0.65;
     real        u;
     logic       ref_square;
 
     drawtune_model channel (.*);
 
-    wire [19:0] outputs = {channel.az, channel.az_clamp, channel.strobe, channel.up, channel.down,
-                           channel.preset, channel.sel, channel.step, channel.tune};
+    wire [23:0] outputs = {channel.az, channel.az_clamp, channel.strobe, channel.up, channel.down,
+                           channel.preset, channel.sel, channel.step, channel.tune, channel.dither_level};
+    wire [17:0] decodes_now = {channel.sel, channel.step, channel.tune, channel.dither_level};
+
+    // the step rule's run length, as built into the model's sequencer
+    int run_length;
+    initial run_length = channel.core.RUN_LENGTH;
 
     // RESULTS
     int failures = 0;
@@ -50,7 +58,7 @@ module sequencer_bench;
     task automatic count_unknowns(input string where);
         int bits;
         bits = 0;
-        for (int index = 0; index < 20; index++)
+        for (int index = 0; index < 24; index++)
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) bits++;
         if (bits > 0) begin
             $display("UNKNOWN at %0.3f us, %s: %0d output bits in %b", $realtime / 1000.0, where,
@@ -83,6 +91,7 @@ module sequencer_bench;
     logic [5:0] expected_sel = SEL_RESET;
     logic [3:0] expected_step = STEP_RESET;
     logic [3:0] expected_tune = TUNE_RESET;
+    logic [3:0] expected_level = LEVEL_RESET;
     bit         reset_seen = 1'b0;
     real        edge_time = -1.0;
     real        reset_time = -1.0;
@@ -93,12 +102,52 @@ module sequencer_bench;
     logic       period_up = 1'b0;
     logic       period_down = 1'b0;
 
+    // gear by the step rule
+    int         expected_gear = TOP_GEAR;
+    int         run_count = 0;          // equal decisions since the last reversal or rise
+    logic       last_decision = 1'b0;
+    bit         have_last = 1'b0;
+
     // coverage
     int         edges_checked = 0;
     int         steps_up = 0;
     int         steps_down = 0;
     int         preset_windows = 0;
-    bit [127:0] codes_seen = '0;
+    int         starts_at_top = 0;      // preset fell with the step at 20 mV
+    int         resets_below_top = 0;   // reset asserted with the gear under 20 mV
+    bit [511:0] codes_seen = '0;
+    bit [3:0]   drops_from = '0;        // gear left on a reversal
+    bit [3:0]   rises_from = '0;        // gear left after a run
+    bit [3:0]   floors_held = '0;       // reversal at the gain code, by gain code
+    bit         ceiling_held = 1'b0;    // full run at 20 mV
+
+    task automatic move_gear;
+        if (period_up || period_down) begin
+            if (have_last && period_up != last_decision) begin
+                if (expected_gear > gain) begin
+                    drops_from[expected_gear] = 1'b1;
+                    expected_gear--;
+                end else begin
+                    floors_held[gain] = 1'b1;
+                end
+                run_count = 1;
+            end else if (run_count == run_length - 1) begin
+                if (expected_gear < TOP_GEAR) begin
+                    rises_from[expected_gear] = 1'b1;
+                    expected_gear++;
+                end else begin
+                    ceiling_held = 1'b1;
+                end
+                run_count = 0;
+            end else begin
+                run_count++;
+            end
+            last_decision = period_up;
+            have_last = 1'b1;
+        end
+        if (expected_gear < gain) expected_gear = gain;
+        expected_step = 4'b0001 << expected_gear;
+    endtask
 
     task automatic compare_outputs(input string where);
         if (channel.az !== AZ_SLOTS[slot])
@@ -123,6 +172,9 @@ module sequencer_bench;
             fail($sformatf("step is %b in %s, expected %b", channel.step, where, expected_step));
         if (channel.tune !== expected_tune)
             fail($sformatf("tune is %b in %s, expected %b", channel.tune, where, expected_tune));
+        if (channel.dither_level !== expected_level)
+            fail($sformatf("dither_level is %b in %s, expected %b", channel.dither_level, where,
+                           expected_level));
     endtask
 
     task automatic check_pulses(input string where);
@@ -158,7 +210,10 @@ module sequencer_bench;
         else if ((rises - FIRST_SLOT_EDGE) % 2 == 0) slot = (clk === 1'b1) ? 0 : 1;
         else                                          slot = (clk === 1'b1) ? 2 : 3;
         expected_preset = rises < PRESET_EDGE;
-        if (clk === 1'b1 && rises == PRESET_EDGE) preset_windows++;
+        if (clk === 1'b1 && rises == PRESET_EDGE) begin
+            preset_windows++;
+            if (expected_step == 4'b1000) starts_at_top++;
+        end
 
         // step due by the decision registered on this edge
         expected_up = 1'b0;
@@ -175,17 +230,21 @@ module sequencer_bench;
             period_down = expected_down;
         end
 
+        // the gear moves on the rising edge that opens S2, by the decision of that period
+        if (slot == 2 && clk === 1'b1) move_gear;
+
         // static decodes load on rising edges once the core is out of reset
         if (clk === 1'b1 && rises >= FIRST_SLOT_EDGE) begin
             expected_sel = tap(phase_sel, phase_inv);
-            expected_step = 4'b0001 << gain;
             expected_tune = 4'b0001 << lpf_tune;
-            if ((^{phase_sel, phase_inv, gain, lpf_tune}) !== 1'bx)
-                codes_seen[{phase_sel, phase_inv, gain, lpf_tune}] = 1'b1;
+            expected_level = 4'b0001 << level;
+            if ((^{phase_sel, phase_inv, gain, lpf_tune, level}) !== 1'bx)
+                codes_seen[{phase_sel, phase_inv, gain, lpf_tune, level}] = 1'b1;
         end else if (clk === 1'b1) begin
             expected_sel = SEL_RESET;
             expected_step = STEP_RESET;
             expected_tune = TUNE_RESET;
+            expected_level = LEVEL_RESET;
         end
 
         #SETTLE;
@@ -224,12 +283,13 @@ module sequencer_bench;
         #(time_ns - $realtime);
     endtask
 
-    task automatic set_inputs(input logic [6:0] code);
-        {phase_sel, phase_inv, gain, lpf_tune} = code;
+    task automatic set_inputs(input logic [8:0] code);
+        {phase_sel, phase_inv, gain, lpf_tune, level} = code;
     endtask
 
     // The reference returns to reset at once, and the outputs must follow before any clock edge.
     task automatic assert_reset;
+        if (reset_seen && expected_gear != TOP_GEAR) resets_below_top++;
         reset_time = $realtime;
         reset_seen = 1'b1;
         rst_n = 1'b0;
@@ -242,6 +302,10 @@ module sequencer_bench;
         expected_sel = SEL_RESET;
         expected_step = STEP_RESET;
         expected_tune = TUNE_RESET;
+        expected_level = LEVEL_RESET;
+        expected_gear = TOP_GEAR;
+        run_count = 0;
+        have_last = 1'b0;
         up_pulses = 0;
         down_pulses = 0;
         period_up = 1'b0;
@@ -259,14 +323,49 @@ module sequencer_bench;
         end while (slot != 0);
     endtask
 
-    logic [13:0] decodes;
+    // decision forced onto the comparator output for the next S0, set in the middle of S2
+    logic forced_decision = 1'b0;
+
+    task automatic decide(input logic direction);
+        do begin
+            @(posedge clk);
+            #(HALF_PERIOD / 2.0);
+        end while (slot != 2);
+        forced_decision = direction;
+        force channel.dec = forced_decision;
+    endtask
+
+    task automatic decide_run(input logic direction, input int count);
+        repeat (count) decide(direction);
+    endtask
+
+    // GEAR PATTERN
+    // Up to the ceiling and a full run there, alternation down to the floor and a reversal at it,
+    // a run one short of a rise ended by a reversal, and then a run that rises only when it
+    // counts the reversal that began it.
+    task automatic gear_pattern(input logic [1:0] code);
+        @(negedge clk);
+        #(HALF_PERIOD / 2.0);
+        set_inputs({2'd1, 1'b0, code, 2'd1, 2'd3});
+        decide_run(1'b1, 4 * run_length);
+        repeat (3) begin
+            decide(1'b0);
+            decide(1'b1);
+        end
+        decide_run(1'b1, run_length - 2);
+        decide(1'b0);
+        decide_run(1'b0, run_length - 1);
+        decide(1'b1);
+    endtask
+
+    logic [17:0] decodes;
 
     initial begin
         // power-up with unknown inputs, then reset and known inputs
         wait_until(2000.0);
         assert_reset;
         wait_until(5000.0);
-        set_inputs({2'd0, 1'b0, 2'd1, 2'd0});
+        set_inputs({2'd0, 1'b0, 2'd1, 2'd0, 2'd0});
         wait_until(30100.0);
         rst_n = 1'b1;
 
@@ -274,26 +373,32 @@ module sequencer_bench;
         wait_until(5.0e6);
 
         // every static code, one clock period each, changed between edges
-        for (int code = 0; code < 128; code++) begin
+        for (int code = 0; code < 512; code++) begin
             @(negedge clk);
             #(HALF_PERIOD / 2.0);
-            decodes = {channel.sel, channel.step, channel.tune};
-            set_inputs(code[6:0]);
+            decodes = decodes_now;
+            set_inputs(code[8:0]);
             #SETTLE;
-            if ({channel.sel, channel.step, channel.tune} !== decodes)
+            if (decodes_now !== decodes)
                 fail($sformatf("decodes moved from %b to %b with the inputs, before a clock edge",
-                               decodes, {channel.sel, channel.step, channel.tune}));
+                               decodes, decodes_now));
         end
 
-        // reset in S0 while a step is on and no decode is at its reset value
-        @(negedge clk);
-        #(HALF_PERIOD / 2.0);
-        set_inputs({2'd1, 1'b0, 2'd2, 2'd1});
+        // every gear transition at every gain code, from forced decisions
+        gear_pattern(2'd0);
+        gear_pattern(2'd1);
+        gear_pattern(2'd3);
+        gear_pattern(2'd2);
+
+        // reset in S0 while a step is on and no output is at its reset value, the gear just
+        // dropped to 10 mV by the last reversal
+        decide(1'b1);
         wait_mid_s0;
         if (channel.up !== 1'b1 && channel.down !== 1'b1)
             fail("no step is on in the S0 chosen for the reset test");
         assert_reset;
-        set_inputs({2'd3, 1'b0, 2'd2, 2'd1});
+        release channel.dec;
+        set_inputs({2'd3, 1'b0, 2'd2, 2'd1, 2'd1});
         #61300.0;
         rst_n = 1'b1;
         #1.4e6;
@@ -311,11 +416,24 @@ module sequencer_bench;
         if (steps_up == 0) fail("no up step was checked");
         if (steps_down == 0) fail("no down step was checked");
         if (codes_seen !== '1)
-            fail($sformatf("only %0d of 128 static codes reached a clock edge", $countones(codes_seen)));
+            fail($sformatf("only %0d of 512 static codes reached a clock edge", $countones(codes_seen)));
         if (preset_windows != 3)
             fail($sformatf("%0d preset windows ran to their end, expected 3", preset_windows));
+        if (starts_at_top != preset_windows)
+            fail($sformatf("%0d of %0d preset windows ended with the step at 20 mV", starts_at_top,
+                           preset_windows));
+        if (drops_from[3:1] !== 3'b111)
+            fail($sformatf("drops seen from gears %b of 3, 2 and 1", drops_from[3:1]));
+        if (rises_from[2:0] !== 3'b111)
+            fail($sformatf("rises seen from gears %b of 2, 1 and 0", rises_from[2:0]));
+        if (floors_held !== 4'b1111)
+            fail($sformatf("reversals at the floor seen for gain codes %b of 3 to 0", floors_held));
+        if (!ceiling_held) fail("no full run at 20 mV was checked");
+        if (resets_below_top == 0) fail("no reset was asserted with the step under 20 mV");
         $display("checked %0d edges, %0d up and %0d down steps, %0d static codes, %0d preset windows",
                  edges_checked, steps_up, steps_down, $countones(codes_seen), preset_windows);
+        $display("run length %0d, drops from %b, rises from %b, floors %b, ceiling %b",
+                 run_length, drops_from, rises_from, floors_held, ceiling_held);
         $display("unknowns = %0d", unknowns);
         $display("failures = %0d", failures);
         $finish;

@@ -112,6 +112,91 @@ def test_no_error_when_j1_is_off_target(tmp_path):
     assert result["j1_start_mv"] == pytest.approx(47, rel=0.003)
 
 
+
+# LOCK TIME OF A CLOSED LOOP
+
+def settling_channel(offset, tau=0.4e-3, release=0.82e-3, end=3.02e-3, optimum=0.886, j1=0.05):
+    """A closed-loop trace whose u settles on the optimum from offset, exponentially after release."""
+    time, columns = channel_trace(release=release, end=end, j1=j1, u_before=optimum + offset)
+    settle = optimum + offset * numpy.exp(-numpy.clip(time - release, 0, None) / tau)
+    columns["u"] = settle + 0.07 * numpy.sin(2 * math.pi * time / PERIOD)
+    return time, columns
+
+
+def closed_lock_time(release=0.82e-3, tau=0.4e-3, offset=0.25, band=0.025):
+    # the mean over [t - T, t] of offset exp(-(s - release) / tau) equals band, counted from time zero
+    share = offset * tau / PERIOD * (math.exp(PERIOD / tau) - 1)
+    return release + tau * math.log(share / band)
+
+
+@pytest.mark.parametrize("offset", [-0.25, 0.25])
+def test_lock_time_of_a_closed_loop_counts_from_time_zero(tmp_path, offset):
+    path = tmp_path / "closed.txt"
+    write_trace(path, *settling_channel(offset))
+    result = measure.closed(str(path), 0.05, VDD, 0.886, 3.01e-3)
+    assert result["lock_time_ms"] == pytest.approx(1e3 * closed_lock_time(), abs=0.01)
+    assert result["err_mv"] < 2
+
+
+def test_lock_time_of_a_closed_loop_follows_its_settling(tmp_path):
+    path = tmp_path / "closed.txt"
+    write_trace(path, *settling_channel(0.25, tau=0.2e-3))
+    fast = measure.closed(str(path), 0.05, VDD, 0.886, 3.01e-3)["lock_time_ms"]
+    write_trace(path, *settling_channel(0.25, tau=0.4e-3))
+    slow = measure.closed(str(path), 0.05, VDD, 0.886, 3.01e-3)["lock_time_ms"]
+    assert fast == pytest.approx(1e3 * closed_lock_time(tau=0.2e-3), abs=0.01)
+    assert slow == pytest.approx(1e3 * closed_lock_time(tau=0.4e-3), abs=0.01)
+
+
+def test_no_lock_time_outside_the_band_at_the_end(tmp_path):
+    path = tmp_path / "closed.txt"
+    write_trace(path, *settling_channel(0.25, tau=5e-3))
+    result = measure.closed(str(path), 0.05, VDD, 0.886, 3.01e-3)
+    assert "lock_time_ms" not in result
+    assert result["err_mv"] > 25
+
+
+def test_no_lock_time_when_j1_is_off_target(tmp_path):
+    path = tmp_path / "closed.txt"
+    write_trace(path, *settling_channel(0.25, j1=0.047))
+    assert "lock_time_ms" not in measure.closed(str(path), 0.05, VDD, 0.886, 3.01e-3)
+
+
+def test_closed_prints_its_lock_time(tmp_path):
+    path = tmp_path / "closed.txt"
+    write_trace(path, *settling_channel(-0.25))
+    command = [sys.executable, os.path.join(ROOT, "benches", "measure.py"), "closed", str(path),
+               "0.05", str(VDD), "0.886", "3.01e-3"]
+    run = subprocess.run(command, capture_output=True, text=True)
+    assert run.returncode == 0
+    printed = [line for line in run.stdout.splitlines() if line.startswith("lock_time_ms = ")]
+    assert len(printed) == 1
+    assert float(printed[0].split("=")[1]) == pytest.approx(1e3 * closed_lock_time(), abs=0.01)
+
+
+def test_closed_without_u_fails(tmp_path):
+    path = tmp_path / "closed.txt"
+    time, columns = settling_channel(0.25)
+    write_trace(path, time, columns, names=("preset", "ref", "metric"))
+    command = [sys.executable, os.path.join(ROOT, "benches", "measure.py"), "closed", str(path),
+               "0.05", str(VDD), "0.886", "3.01e-3"]
+    run = subprocess.run(command, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "lock_time_ms" not in run.stdout
+
+
+def test_closed_with_a_garbled_value_fails(tmp_path):
+    path = tmp_path / "closed.txt"
+    write_trace(path, *settling_channel(0.25))
+    lines = path.read_text().splitlines()
+    fields = lines[9000].split()
+    fields[4] = "0.9x"
+    lines[9000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        measure.closed(str(path), 0.05, VDD, 0.886, 3.01e-3)
+
+
 # FALSE REFERENCE EDGES
 
 def with_pulse(columns, time, begin, width, level):

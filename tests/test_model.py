@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import numpy
@@ -163,3 +164,15 @@ def test_plant_table_must_be_uniform(tmp_path):
     voltage = numpy.array([0.3, 0.302, 0.305, 0.307])
     with pytest.raises(ValueError):
         bench.write_table(tmp_path / "plant.txt", voltage, numpy.zeros(4))
+
+
+def test_model_tops_build_the_sequencer_with_its_own_run_length():
+    # the records override the run length in lock_run alone, so every default must be the RTL's
+    defaults = {}
+    for name in ["rtl/sequencer.sv", "model/drawtune.sv", "model/lock_run.sv"]:
+        with open(os.path.join(ROOT, name)) as handle:
+            text = handle.read()
+        found = re.search(r"parameter\s+int\s+RUN_LENGTH\s*=\s*(\d+)", text)
+        assert found, name
+        defaults[name] = int(found.group(1))
+    assert len(set(defaults.values())) == 1, defaults

@@ -243,7 +243,7 @@ side of a channel bench, 257 CPU minutes for the whole run):
 | `make lock-plot RUN="..."` | Plots u against time into doc/lock_tt.png from channel_lock at tt of the whole signoff run in build/signoff/drawtune (or RUN_FOLDER), with RUN naming that run in the title |
 | `make offset-breakdown` | Runs the path offset bench with mismatch in the multiplier, the lowpass or the comparator alone, 10 samples each at tt (tools/offset_breakdown.toml, outside CI); doc/path_offset_breakdown.rst records the figures |
 | `make crossings` | Runs each block's shortest bench once at six crossed corners of process, supply, temperature and poly and MIM spread (tools/crossings.toml, outside CI) and writes doc/crossings.rst. It fails when a run crashes or leaves a figure out |
-| `make model-records` | Runs the model bench's block decks at each corner (tools/model_records.toml, outside CI), then the model alone over start offset, start J1 and gain code, and writes doc/model_records.rst |
+| `make model-records` | Runs the model bench's block decks at each corner (tools/model_records.toml, outside CI), then the model alone for every run length K of the adaptive step from 4 to 16 over start offset, gain code and a move of the optimum, and writes doc/model_records.rst |
 | `make power-blocks` | Runs the power deck with every block on its own supply branch at tt (tools/power_blocks.toml, outside CI); doc/power_blocks.rst records the figures |
 | `make paired-cpu BASE=a451114` | Runs one side of channel_lock at tt on revision BASE and on this tree at the same time, one thread each, and prints both CPU times and their ratio (outside CI, build/paired) |
 | `make flow` | Runs the stock OpenROAD flow on the sequencer into build/flow, as the sequencer_flow bench does |
