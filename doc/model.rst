@@ -111,17 +111,17 @@ the model alone, to 8 ms, for every run length K of the adaptive step from 4 to 
 made on the revision that added the adaptive step. These runs draw the comparator's input noise
 afresh for every decision from the .noise estimate of the static path (``v_noise``, fixed seed),
 which the transistor transient and the agreement run do not have. The records run outside CI and
-took 22 minutes of wall time and 49 CPU minutes.
+took 18 minutes of wall time and 42 CPU minutes.
 
-- From K = 12 on, every figure is the same at every corner, because the step never rises once it
-  has reached the gain code. At gain code 1 the model locks in 2.26 to 2.72 ms at tt, 2.22 to 2.57
+- From K = 12 on, the lock times and errors are the same at every corner, because the step never
+  rises once it has reached the gain code. At gain code 1 the model locks in 2.26 to 2.72 ms at tt, 2.22 to 2.57
   ms at ss_cold and 1.97 to 2.46 ms at ff_hot over the four starts, the slowest from 400 mV.
 - Shorter run lengths raise the step again near the optimum. From K = 9 to 11 the step rises once
   after reaching the gain code at tt and ss_cold, and from K = 6 to 8 several times, which delays
-  lock. At K = 4 and 5 the step toggles between 10 and 20 mV and the channel does not lock at tt
-  and ss_cold (P1).
+  lock. At K = 4 the step toggles between 10 and 20 mV at every corner, 15 to 19 times in a run,
+  and the channel does not lock at tt and ss_cold (P1).
 - Gain codes 2 and 3 keep the limit cycle of a 10 or 20 mV step, which leaves the 25 mV band at tt
   and ss_cold, as with the fixed step. At ff_hot code 2 locks.
 - After the optimum moves 140 mV, the step rises after K equal decisions and the channel re-locks
-  in 1.4 to 1.8 ms at gain codes 0 and 1 with K = 12. A longer K delays the rise and the re-lock a
-  little.
+  in 1.3 to 1.8 ms at gain codes 0 and 1 with K = 12. Longer run lengths move the re-lock by up to
+  0.3 ms, in either direction.

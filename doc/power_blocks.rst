@@ -26,3 +26,8 @@ cell only mirrors the bench reference into sinks, so its own vdd branch carries 
 the bench reference is excluded, as the power row excludes it. The budget column is the plan's.
 The lowpass runs 2.1 nA tails and draws far less than planned, while the oscillator and the
 multiplier draw more. The total, 1.917 uW, agrees with the power row within 1%.
+
+With the adaptive step and the level decode the same command gave 1100 nA and 1.980 uW. The
+charge pump drew 40.1 nA, because the step is at 20 mV when preset falls and its 8 nA leg and
+feed stay on until the first reversals bring it down, and the sequencer drew 39.3 nA with its 12
+more registers. The other blocks moved by under 3 nA.

@@ -17,7 +17,7 @@ fi
 cat "$folder/compile.log" >&2
 
 # RUN
-# The run is about 3 s, so a time-out means a hung simulation.
+# The run is about 6 s, so a time-out means a hung simulation.
 cd "$folder" || exit 1
 timeout 600 vvp -n sequencer_bench.vvp > run.log 2>&1
 status=$?
