@@ -37,7 +37,7 @@ BENCHES = [
     ("path_offset", True, ["path_offset_nominal"]),
     ("buffer_stability", False, ["buffer_stability"]),
     ("power", False, ["power", "power_budget"]),
-    ("channel_lock", False, ["lock", "lock_divider"]),
+    ("channel_lock", False, ["lock", "lock_divider", "lock_time"]),
 ]
 
 # The closed loop runs only at the crossing of each process end with the low supply and the
