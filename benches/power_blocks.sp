@@ -73,11 +73,15 @@ Xdrv_tune0 seq_tune0 0 0 vdd_drivers vdd_drivers tune0 sky130_fd_sc_hd__buf_1
 Xdrv_tune1 seq_tune1 0 0 vdd_drivers vdd_drivers tune1 sky130_fd_sc_hd__buf_1
 Xdrv_tune2 seq_tune2 0 0 vdd_drivers vdd_drivers tune2 sky130_fd_sc_hd__buf_1
 Xdrv_tune3 seq_tune3 0 0 vdd_drivers vdd_drivers tune3 sky130_fd_sc_hd__buf_1
+Xdrv_level0 vdd_drivers 0 0 vdd_drivers vdd_drivers level0 sky130_fd_sc_hd__buf_1
+Xdrv_level1 0 0 0 vdd_drivers vdd_drivers level1 sky130_fd_sc_hd__buf_1
+Xdrv_level2 0 0 0 vdd_drivers vdd_drivers level2 sky130_fd_sc_hd__buf_1
+Xdrv_level3 0 0 0 vdd_drivers vdd_drivers level3 sky130_fd_sc_hd__buf_1
 
 * BLOCKS
 * as in the top cell, with its wire estimates
 Xbias vdd_bias 0 iref ib_osc ib_mul ib_lpf ib_cmp ib_cp ib_buf bias
-Xosc vdd_osc 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 hold ref refb oscillator
+Xosc vdd_osc 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 level0 level1 level2 level3 hold ref refb oscillator
 Xmul vdd_mul 0 ib_mul metric_p metric_n ref refb product_p product_n multiplier
 Xlpf vdd_lpf 0 ib_lpf product_p product_n tune0 tune1 tune2 tune3 gradient_p gradient_n lowpass
 Xcmp vdd_cmp 0 ib_cmp gradient_p gradient_n az az_clamp strobe dec comparator
