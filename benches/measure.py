@@ -8,8 +8,7 @@ j1_start_mv, err_mv and lock_time_ms. start and closed fail on a second rising r
 within one dither period after start-up. lock time: when u, averaged over a dither period, enters
 the band around the optimum for good.
 oscillator: frequency, start-up, the settling of the dither amplitude, dither at u with its
-harmonics at every level, the peak of u before preset is released and the lag of every phase
-code. search: the next tone amplitude of the path offset
+harmonics, the peak of u before preset is released and the lag of every phase code. search: the next tone amplitude of the path offset
 search, and the path offset once it is done.
 """
 import argparse
@@ -459,16 +458,11 @@ def power_up_peak(time, out, ramp_end, release):
     return max(out[before].max(), numpy.interp(release, time, out))
 
 
-# dither levels run in the windows of sel1 to sel3 with preset asserted
-LEVELS = (1, 2, 3)
-
-
 def oscillator(path, vdd, vpreset, ramp_end, steady, settled, window, released=None):
     """Figures of the oscillator bench.
 
     sel0 runs with preset asserted until settled and the other codes for one window each after
-    it, with dither levels 1 to 3 in the windows of sel1 to sel3 and level 0 otherwise. preset is
-    released at the end of sel5. Where released is given, sel0 runs again until
+    it. preset is released at the end of sel5. Where released is given, sel0 runs again until
     released, and the other codes follow in the same way.
     """
     trace = read_trace(path, ["hold", "u", "ref"])
@@ -496,11 +490,6 @@ def oscillator(path, vdd, vpreset, ramp_end, steady, settled, window, released=N
         if name == "amp_mv":
             result["h2_pct"] = 100 * second / first
             result["h3_pct"] = 100 * third / first
-
-    for level in LEVELS:
-        end = settled + level * window
-        first = dither_at_output(time, hold, out, end - 4 * period, end)[0]
-        result[f"amp_level{level}_mv"] = 1e3 * first
 
     lags = []
     for end in ends:
@@ -710,8 +699,6 @@ def main(argv=None):
         print(f"h2_pct = {result['h2_pct']:.4f}")
         print(f"h3_pct = {result['h3_pct']:.4f}")
         print(f"settle_ms = {result['settle_ms']:.5f}")
-        for level in LEVELS:
-            print(f"amp_level{level}_mv = {result[f'amp_level{level}_mv']:.4f}")
         print(f"excursion_mv = {result['excursion_mv']:.3f}")
         for value in result["phase_error_deg"]:
             print(f"phase_error_deg = {value:.4f}")

@@ -7,7 +7,7 @@
 * sel0 runs with preset asserted until settled, then every other code for one window. preset is
 * released at the end of sel5, sel0 runs for rest, and the other codes follow again. A deck with
 * states = 1 stops at the release.
-.param release={settled + 5*window} released={release + rest} vpreset=0.65
+.param release={settled + 5*window} released={release + rest} vpreset=0.65 level=0
 .csparam vdd_v = {vdd}
 .csparam vpreset_v = {vpreset}
 .csparam steady_v = {steady}
@@ -54,14 +54,11 @@ Xbuf4 sel4_in 0 0 vdd vdd sel4 sky130_fd_sc_hd__buf_1
 Xbuf5 sel5_in 0 0 vdd vdd sel5 sky130_fd_sc_hd__buf_1
 
 * DITHER LEVEL LINES
-* Levels 1 to 3 run in the windows of sel1 to sel3 with preset asserted, level 0 at every other time.
-Vlevel0 level0_in 0 pwl(0 0 10u {vdd} {settled} {vdd} {settled + 1u} 0
-+ {settled + 3*window} 0 {settled + 3*window + 1u} {vdd})
-Vlevel1 level1_in 0 pwl(0 0 {settled} 0 {settled + 1u} {vdd} {settled + window} {vdd} {settled + window + 1u} 0)
-Vlevel2 level2_in 0 pwl(0 0 {settled + window} 0 {settled + window + 1u} {vdd}
-+ {settled + 2*window} {vdd} {settled + 2*window + 1u} 0)
-Vlevel3 level3_in 0 pwl(0 0 {settled + 2*window} 0 {settled + 2*window + 1u} {vdd}
-+ {settled + 3*window} {vdd} {settled + 3*window + 1u} 0)
+* static, one-hot from the level code; every deck runs level 0 unless a row sets it
+Vlevel0 level0_in 0 pwl(0 0 10u {level == 0 ? vdd : 0})
+Vlevel1 level1_in 0 pwl(0 0 10u {level == 1 ? vdd : 0})
+Vlevel2 level2_in 0 pwl(0 0 10u {level == 2 ? vdd : 0})
+Vlevel3 level3_in 0 pwl(0 0 10u {level == 3 ? vdd : 0})
 Xbuf_level0 level0_in 0 0 vdd vdd level0 sky130_fd_sc_hd__buf_1
 Xbuf_level1 level1_in 0 0 vdd vdd level1 sky130_fd_sc_hd__buf_1
 Xbuf_level2 level2_in 0 0 vdd vdd level2 sky130_fd_sc_hd__buf_1

@@ -419,12 +419,12 @@ SCHEDULE = {"steady": 0.51e-3, "settled": 1.21e-3, "window": 0.4e-3, "released":
 
 def oscillator_trace(frequency=9e3, amplitude=0.076, errors=None, states=2, startup=None,
                      output=(0.075, 0.0015, 0.006), released_output=None, step=0.5e-6,
-                     envelope=None, levels=(1.0, 1.0, 1.0)):
+                     envelope=None):
     """hold, u and ref of the oscillator bench with known lags and harmonics.
 
     errors holds the error of every window's lag in degrees, in the bench's window order. Before
     startup the swing at hold is a fifth of its final value. envelope, a function of time, scales
-    the swing at hold instead. levels scales u in the windows of sel1 to sel3 with preset asserted.
+    the swing at hold instead.
     """
     settled, window, released = SCHEDULE["settled"], SCHEDULE["window"], SCHEDULE["released"]
     release = settled + 5 * window
@@ -451,9 +451,6 @@ def oscillator_trace(frequency=9e3, amplitude=0.076, errors=None, states=2, star
 
     first, second, third = output
     asserted = first * numpy.sin(angle) + second * numpy.sin(2 * angle + 0.3) + third * numpy.sin(3 * angle + 1.0)
-    for level, scale in enumerate(levels, start=1):
-        inside = (time > settled + (level - 1) * window) & (time <= settled + level * window)
-        asserted = numpy.where(inside, scale * asserted, asserted)
     if released_output is None:
         out = 0.65 + asserted
     else:
@@ -579,14 +576,6 @@ def test_window_amplitude_ignores_a_drift():
     assert measure.window_amplitude(time, hold, period, period) == pytest.approx(0.07, rel=2e-3)
 
 
-def test_dither_at_u_for_every_level(tmp_path):
-    for levels in ((0.8, 0.65, 0.5), (0.5, 0.65, 0.8)):
-        result = run_oscillator(tmp_path, oscillator_trace(output=(0.1, 0.0, 0.0), levels=levels))
-        assert result["amp_mv"] == pytest.approx(100, rel=2e-3)
-        for level, scale in enumerate(levels, start=1):
-            assert result[f"amp_level{level}_mv"] == pytest.approx(100 * scale, rel=2e-3)
-
-
 def with_bump(trace, center, height, width=20e-6):
     time, columns = trace
     columns["u"] = columns["u"] + height * numpy.exp(-(((time - center) / width) ** 2))
@@ -659,7 +648,6 @@ def test_oscillator_figures_from_the_command_line(tmp_path, capsys):
     assert sum(line.startswith("phase_error_deg = ") for line in lines) == 12
     assert any(line.startswith("freq_khz = 9.0") for line in lines)
     assert sum(line.startswith("settle_ms = ") for line in lines) == 1
-    assert sum(line.startswith("amp_level") for line in lines) == 3
 
 
 def test_no_dither_fails(tmp_path):
