@@ -23,12 +23,7 @@ Rsel2 0 sel2 10k
 Rsel3 0 sel3 10k
 Rsel4 0 sel4 10k
 Rsel5 0 sel5 10k
-* level0, the default dither
-Xbuf_level0 vring 0 0 vring vring level0 sky130_fd_sc_hd__buf_1
-Xbuf_level1 0 0 0 vring vring level1 sky130_fd_sc_hd__buf_1
-Xbuf_level2 0 0 0 vring vring level2 sky130_fd_sc_hd__buf_1
-Xbuf_level3 0 0 0 vring vring level3 sky130_fd_sc_hd__buf_1
-Xosc vring 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 level0 level1 level2 level3 hold osc_ref osc_refb oscillator
+Xosc vring 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 hold osc_ref osc_refb oscillator
 XChold hold 0 sky130_fd_pr__cap_mim_m3_1 w=26.4 l=26.4
 XRpreset hold vpreset 0 sky130_fd_pr__res_xhigh_po_0p35 l=2712
 Vpreset vpreset 0 0.9

@@ -7,7 +7,7 @@
 * sel0 runs with preset asserted until settled, then every other code for one window. preset is
 * released at the end of sel5, sel0 runs for rest, and the other codes follow again. A deck with
 * states = 1 stops at the release.
-.param release={settled + 5*window} released={release + rest} vpreset=0.65 level=0
+.param release={settled + 5*window} released={release + rest} vpreset=0.65
 .csparam vdd_v = {vdd}
 .csparam vpreset_v = {vpreset}
 .csparam steady_v = {steady}
@@ -53,17 +53,6 @@ Xbuf3 sel3_in 0 0 vdd vdd sel3 sky130_fd_sc_hd__buf_1
 Xbuf4 sel4_in 0 0 vdd vdd sel4 sky130_fd_sc_hd__buf_1
 Xbuf5 sel5_in 0 0 vdd vdd sel5 sky130_fd_sc_hd__buf_1
 
-* DITHER LEVEL LINES
-* static, one-hot from the level code; every deck runs level 0 unless a row sets it
-Vlevel0 level0_in 0 pwl(0 0 10u {level == 0 ? vdd : 0})
-Vlevel1 level1_in 0 pwl(0 0 10u {level == 1 ? vdd : 0})
-Vlevel2 level2_in 0 pwl(0 0 10u {level == 2 ? vdd : 0})
-Vlevel3 level3_in 0 pwl(0 0 10u {level == 3 ? vdd : 0})
-Xbuf_level0 level0_in 0 0 vdd vdd level0 sky130_fd_sc_hd__buf_1
-Xbuf_level1 level1_in 0 0 vdd vdd level1 sky130_fd_sc_hd__buf_1
-Xbuf_level2 level2_in 0 0 vdd vdd level2 sky130_fd_sc_hd__buf_1
-Xbuf_level3 level3_in 0 0 vdd vdd level3 sky130_fd_sc_hd__buf_1
-
 * CHARGE PUMP CONTROLS
 * No steps are taken.
 Vpreset_in preset_in 0 pwl(0 0 10u {vdd} {release} {vdd} {release + 1u} 0)
@@ -78,7 +67,7 @@ Xbuf_preset preset_in 0 0 vdd vdd preset sky130_fd_sc_hd__buf_1
 Vpreset vpreset 0 {vpreset}
 
 * DEVICES UNDER TEST
-Xosc vdd 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 level0 level1 level2 level3 hold ref refb oscillator
+Xosc vdd 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 hold ref refb oscillator
 Xpump vdd 0 ib_cp up down step0 step1 step2 step3 preset vpreset hold charge_pump
 Xbuffer vdd 0 ib_buf hold u buffer
 

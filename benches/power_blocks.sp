@@ -82,7 +82,7 @@ Xdrv_level3 seq_level3 0 0 vdd_drivers vdd_drivers level3 sky130_fd_sc_hd__buf_1
 * BLOCKS
 * as in the top cell, with its wire estimates
 Xbias vdd_bias 0 iref ib_osc ib_mul ib_lpf ib_cmp ib_cp ib_buf bias
-Xosc vdd_osc 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 level0 level1 level2 level3 hold ref refb oscillator
+Xosc vdd_osc 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 hold ref refb oscillator
 Xmul vdd_mul 0 ib_mul metric_p metric_n ref refb product_p product_n multiplier
 Xlpf vdd_lpf 0 ib_lpf product_p product_n tune0 tune1 tune2 tune3 gradient_p gradient_n lowpass
 Xcmp vdd_cmp 0 ib_cmp gradient_p gradient_n az az_clamp strobe dec comparator

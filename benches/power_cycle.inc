@@ -33,13 +33,6 @@ Xbuf3 0 0 0 vdd vdd sel3 sky130_fd_sc_hd__buf_1
 Xbuf4 0 0 0 vdd vdd sel4 sky130_fd_sc_hd__buf_1
 Xbuf5 0 0 0 vdd vdd sel5 sky130_fd_sc_hd__buf_1
 
-* LEVEL LINES
-* level0, the default dither
-Xbuf_level0 vdd 0 0 vdd vdd level0 sky130_fd_sc_hd__buf_1
-Xbuf_level1 0 0 0 vdd vdd level1 sky130_fd_sc_hd__buf_1
-Xbuf_level2 0 0 0 vdd vdd level2 sky130_fd_sc_hd__buf_1
-Xbuf_level3 0 0 0 vdd vdd level3 sky130_fd_sc_hd__buf_1
-
 * CHARGE PUMP CONTROLS
 * No steps are taken. preset is held through the dip, as reset holds it in the channel.
 Vpreset_in preset_in 0 pwl(0 0 10u {vdd} {release} {vdd} {release + 1u} 0)
@@ -53,7 +46,7 @@ Xbuf_preset preset_in 0 0 vdd vdd preset sky130_fd_sc_hd__buf_1
 Vpreset vpreset 0 {vpreset}
 
 * DEVICES UNDER TEST
-Xosc vdd 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 level0 level1 level2 level3 hold ref refb oscillator
+Xosc vdd 0 ib_osc sel0 sel1 sel2 sel3 sel4 sel5 hold ref refb oscillator
 Xpump vdd 0 ib_cp up down step0 step1 step2 step3 preset vpreset hold charge_pump
 Xbuffer vdd 0 ib_buf hold u buffer
 

@@ -24,14 +24,13 @@ CROSSINGS = [
 # bench, whether its sampled rows are left out, rows that it must give
 BENCHES = [
     ("oscillator", False, ["frequency", "frequency_margin", "oscillator_startup", "dither_amplitude",
-                       "dither_level_default", "dither_level_1", "dither_level_2", "dither_level_3",
-                       "amplitude_settling", "reference_phase", "dither_second_harmonic",
+                       "dither_level_default", "reference_phase", "dither_second_harmonic",
                        "dither_third_harmonic"]),
     ("power_up", False, ["power_up_excursion"]),
     ("power_cycle", False, ["power_cycle_excursion"]),
     ("j1_reach", False, ["j1_reach", "j1_reach_divider"]),
-    ("dither_purity", False, ["dither_purity", "dither_purity_tracking"]),
-    ("lowpass_tune", False, ["lowpass_tune_purity", "lowpass_tune_tracking"]),
+    ("dither_purity", False, ["dither_purity"]),
+    ("lowpass_tune", False, ["lowpass_tune_purity"]),
     ("multiplier_offset", True, ["multiplier_offset_nominal"]),
     ("comparator_offset", True, ["comparator_offset_raw_nominal", "comparator_offset_residual_nominal"]),
     ("path_offset", True, ["path_offset_nominal"]),
