@@ -9,7 +9,9 @@ A sinusoidal dither near 10 kHz rides on u. The metric's return is AC-coupled in
 Gilbert multiplier, whose reference is a squared copy of one of the ring's phases, and a
 third-order elliptic gm-C lowpass turns the product into a gradient estimate. An auto-zeroed
 comparator takes its sign once every 50 us, and the sequencer steps a current-steering charge pump
-on the hold node by that sign in the next slot. A two-stage Miller buffer drives u from the hold
+on the hold node by that sign in the next slot. The step starts at 20 mV when preset falls, drops
+one code on every reversal of the decision down to the gain pins' step, and rises one code after 12
+equal decisions in a row. A two-stage Miller buffer drives u from the hold
 node. Every block runs in weak inversion from one 100 nA bench reference. After reset the hold
 node is preset to vpreset through 20 MOhm for 16 decision periods, while the ring starts.
 
@@ -27,8 +29,9 @@ metric_p, metric_n   analog in     differential metric, any DC level from 0.2 to
 vpreset              analog in     static preset level of the hold node
 phase_sel[1:0]       digital in    reference phase 0, 120 or 240 degrees (code 3 is 0 degrees)
 phase_inv            digital in    adds 180 degrees to the reference
-gain[1:0]            digital in    2.5, 5, 10 or 20 mV a decision (code 1, 5 mV, is nominal)
+gain[1:0]            digital in    final step 2.5, 5, 10 or 20 mV a decision (code 1, 5 mV, is nominal)
 lpf_tune[1:0]        digital in    lowpass bias scale 1.00, 1.08, 0.93 or 1.12 (code 0 is nominal)
+level[1:0]           digital in    dither level, decoded but not used by the present oscillator (code 0)
 u                    analog out    control voltage, 0.55 to 1.25 V into 10 pF and 10 MOhm
 ==================== ============= =================================================================
 

@@ -183,8 +183,11 @@ the fix and the bench or run that now covers it, or says that the fix is not bui
      - major
      - Nothing that sets f_d, the dither or the notch may rest on xhigh poly. The ring is rebuilt as
        a gm-C ring biased like the lowpass, with an amplitude loop.
-     - Not built yet (signoff/pending, oscillator). The rebuilt ring's oscillator rows at every
-       corner and ``make crossings``.
+     - Not in the product yet (signoff/pending, oscillator). A gm-C ring was built in three
+       attempts and kept out of the product, because its dither spreads 71 to 118 mV over the
+       mismatch samples and it stops at ss, 0 C, 1.62 V with res and cap high
+       (doc/gm_c_oscillator.rst). Its xhigh poly sets only a common-mode tap, a loop zero and a
+       bias resistor, and halving the tap moved f_d by 9% through the strips' capacitance.
    * - F11
      - The specification asks for a three-stage gm-C ring with amplitude control. The ring is Gm-R-C
        with its swing set open loop: 6.7 to 7.3% third harmonic, 90.7 to 122 mV at u over the
@@ -192,8 +195,10 @@ the fix and the bench or run that now covers it, or says that the fix is not bui
      - major
      - A gm-C ring kept near its linear range, a proportional-integral amplitude loop and a
        ratio-set gain stage whose ratio the level pins switch (P2, P3).
-     - Not built yet (signoff/pending, oscillator). The oscillator rows per level, the loop's
-       settling, dither_purity and lowpass_tune_purity at the corners and crossings.
+     - Not in the product yet (signoff/pending, oscillator). The gm-C attempts gave 0.3 to 0.7%
+       third harmonic, 1.65 to 2.3% second, f_d from 8.35 to 10.46 kHz and at least 52 dB of
+       lowpass_tune_purity at the locked corners, and every level within 15% of its nominal
+       (doc/gm_c_oscillator.rst). The sequencer decodes the level pins (sequencer_bench).
    * - F12
      - The start-up clamp's nfet sees 0.72 V of gate drive with 0.9 V of back bias at ss_cold with
        vpreset = 0.9 V, and power_up_excursion ran only at vpreset = 0.65 V. A run at 0.9 and
@@ -288,14 +293,19 @@ the fix and the bench or run that now covers it, or says that the fix is not bui
      - critical
      - A proportional-integral loop with its zero near a third of crossover, settled within 2% by
        0.75 ms.
-     - Not built yet. A settling figure of the oscillator bench at every corner.
+     - Not in the product yet. The oscillator bench prints settle_ms (benches/measure.py
+       settling_time, with tests). In the gm-C attempts a plain integrator start overshot twice,
+       and the loop revision settled within 2% by 0.58 to 0.69 ms at the locked corners but wound
+       up and stopped the ring at ss, 0 C, 1.62 V with res and cap high (doc/gm_c_oscillator.rst).
    * - P3
      - A ring swinging 213 mV differential switches its pairs fully, so f_d follows the amplitude
        and the notch leaves 2 f_d.
      - major
      - The ring at most about 25 mV single-ended and a ratio-set gain of about 4.5 to the dither,
        switched by the level pins.
-     - Not built yet. Frequency per level at every corner, dither_purity and lowpass_tune_purity.
+     - Not in the product yet. The gm-C attempts held the ring near 20 mV single-ended with a
+       capacitive gain stage of about 5, and f_d moved under 1% between levels at tt
+       (doc/gm_c_oscillator.rst).
    * - P4
      - Every block drawn finger by finger takes a closed loop to about 734 devices and the run to
        200 to 225 CPU minutes.

@@ -5,7 +5,9 @@ devices). It trims an actuator voltage u, for a deformable mirror or lens, to th
 photodiode metric. A 10 kHz sinusoidal dither rides on u, its return in the metric is demodulated by
 a squared reference and low-pass filtered into a gradient estimate, and an auto-zeroed comparator
 takes its sign every 50 us. Each decision steps a charge pump on the hold capacitor, and a
-unity-gain buffer drives u. Every analog block runs in weak inversion from one 100 nA bench reference.
+unity-gain buffer drives u. The step adapts: it starts at 20 mV when preset falls, drops one code
+on every reversal of the decision down to the step set by the gain pins, and rises again after 12
+equal decisions in a row. Every analog block runs in weak inversion from one 100 nA bench reference.
 Far from the optimum the gradient path is driven many times past its linear range, and a clamp
 across the multiplier's outputs holds the lowpass's first node within about 0.35 V there.
 
@@ -18,7 +20,7 @@ across the multiplier's outputs holds the lowpass's first node within about 0.35
  metric_p ->| Cac -> multiplier (Gilbert, chopped) -> lowpass (3rd-order      |
  metric_n ->| Cac ->                                  elliptic gm-C)          |
             |                                          -> comparator (AZ)     |
- clk ------>| sequencer (az, az_clamp, strobe, up, down, preset, decodes)      |
+ clk ------>| sequencer (slots, preset, adaptive step, decodes)               |
  rst_n ---->|                                                 | dec           |
  vpreset -->| 20 MOhm preset --> hold (Chold, charge pump) --> buffer ----------> u
             +------------------------------------------------------------------+
@@ -37,6 +39,27 @@ loop and does not regulate it. The datasheet gives the dither at u and its secon
 harmonics at each corner, and doc/crossings.rst (`make crossings` on the circuits of revision
 a5d29cb) gives it at the crossed corners of process, supply, temperature and poly and MIM spread,
 where it stays between 90.7 and 122 mV, above the project's 88 mV.
+
+The specification's three-stage gm-C ring with a proportional-integral amplitude loop, a
+ratio-set gain stage and level pins was built in three attempts and is not in the product yet
+(doc/gm_c_oscillator.rst and signoff/pending). It tracks the lowpass and gives 0.3 to 0.7% third
+harmonic, but its dither spreads from 71 to 118 mV over the 20 mismatch samples, because its
+rectifier balances on a few mV, and it stops at one crossed corner. The sequencer already decodes
+the level pins and the top cell drives them, and no circuit uses them yet.
+
+## Adaptive step
+
+The sequencer's step works as a sign-only descent (doc/sequencer.rst). It is 20 mV when preset
+falls, drops one code on every reversal of the registered decision down to the gain pins' code, and
+rises one code after K = 12 equal decisions in a row, up to 20 mV. The gain pins therefore set the
+final step, and a moving optimum is followed at a larger step again. K is at least 3 D + 2 decisions
+at the slowest corner (D, the loop delay, is about 3.25 decisions at ff_hot), because after a drop
+the run back to the optimum lasts about 3 D decisions. With K = 4 the step toggles between 10 and
+20 mV and the channel never locks (design review, P1). The model's records over K from 4 to 16, at
+every corner, from 250 and 400 mV on both sides, every gain code and a 140 mV move of the optimum
+chose K (doc/model_records.rst, `make model-records`). The project row lock_time holds the lock time
+that benches/measure.py defines at 2.6 ms or less on both sides at every corner, read from the
+channel_lock decks.
 
 ## Results
 
