@@ -183,9 +183,9 @@ the fix and the bench or run that now covers it, or says that the fix is not bui
      - major
      - Nothing that sets f_d, the dither or the notch may rest on xhigh poly. The ring is rebuilt as
        a gm-C ring biased like the lowpass, with an amplitude loop.
-     - Not in the product yet (signoff/pending, oscillator). A gm-C ring was built in three
-       attempts and kept out of the product, because its dither spreads 71 to 118 mV over the
-       mismatch samples and it stops at ss, 0 C, 1.62 V with res and cap high
+     - Not in the product yet (signoff/pending, oscillator). A gm-C ring was built in four
+       attempts and kept out of the product, because its dither spreads 82.6 to 108.7 mV (sigma
+       7.7 mV) over the mismatch samples at best, against 88 mV in every sample
        (doc/gm_c_oscillator.rst). Its xhigh poly sets only a common-mode tap, a loop zero and a
        bias resistor, and halving the tap moved f_d by 9% through the strips' capacitance.
    * - F11
@@ -295,8 +295,8 @@ the fix and the bench or run that now covers it, or says that the fix is not bui
        0.75 ms.
      - Not in the product yet. The oscillator bench prints settle_ms (benches/measure.py
        settling_time, with tests). In the gm-C attempts a plain integrator start overshot twice,
-       and the loop revision settled within 2% by 0.58 to 0.69 ms at the locked corners but wound
-       up and stopped the ring at ss, 0 C, 1.62 V with res and cap high (doc/gm_c_oscillator.rst).
+       and the rectifier revision settles within 2% by 0.52 to 0.69 ms at the locked corners and the
+       six crossings (doc/gm_c_oscillator.rst).
    * - P3
      - A ring swinging 213 mV differential switches its pairs fully, so f_d follows the amplitude
        and the notch leaves 2 f_d.

@@ -1,8 +1,8 @@
 Amplitude reference of the oscillator
 =====================================
 
-This note concerns the gm-C ring that is kept on branches osc-gmc, loop and path and is not yet
-in the product (doc/gm_c_oscillator.rst).
+This note concerns the gm-C ring that is kept on branches osc-gmc, loop, path and gmc2 and is not
+yet in the product (doc/gm_c_oscillator.rst).
 
 The amplitude loop holds the ring where its six outputs, taken through exp(v/nUT) by the
 rectifier's lvt nfets, balance seven equal devices at ring_cm against six, and the gain stage's

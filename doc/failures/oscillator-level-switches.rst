@@ -1,8 +1,8 @@
 Dither level switches off at ss_cold
 ====================================
 
-This note concerns the gm-C ring that is kept on branches osc-gmc, loop and path and is not yet
-in the product (doc/gm_c_oscillator.rst).
+This note concerns the gm-C ring that is kept on branches osc-gmc, loop, path and gmc2 and is not
+yet in the product (doc/gm_c_oscillator.rst).
 
 With the gain capacitors returned to the follower of out3n, the first layout of the level switches
 kept them between each segment and the follower. At ss_cold the dither at u was 58, 59 and 57 mV

@@ -1,8 +1,8 @@
 Amplitude loop still settling after 0.75 ms
 ===========================================
 
-This note concerns the gm-C ring that is kept on branches osc-gmc, loop and path and is not yet
-in the product (doc/gm_c_oscillator.rst).
+This note concerns the gm-C ring that is kept on branches osc-gmc, loop, path and gmc2 and is not
+yet in the product (doc/gm_c_oscillator.rst).
 
 With the first proportional-integral loop, the dither at hold came within 2% of its final amplitude
 0.89, 0.86 and 1.09 ms after the ramp at tt, ss_cold and ff_hot. The bias, a faster start and the loop filter were tried in turn.

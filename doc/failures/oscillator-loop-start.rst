@@ -1,8 +1,8 @@
 Dither overshot twice its final amplitude at start-up
 =====================================================
 
-This note concerns the gm-C ring that is kept on branches osc-gmc, loop and path and is not yet
-in the product (doc/gm_c_oscillator.rst).
+This note concerns the gm-C ring that is kept on branches osc-gmc, loop, path and gmc2 and is not
+yet in the product (doc/gm_c_oscillator.rst).
 
 The first amplitude loop started the ring from its integrator at vss. The dither reached 2.2 times
 its final amplitude near 0.45 ms, fell to half, and came within 2% only after 1.1 to 1.3 ms.

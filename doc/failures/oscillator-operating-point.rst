@@ -1,8 +1,8 @@
 Oscillator runs that failed at their operating point
 ====================================================
 
-This note concerns the gm-C ring that is kept on branches osc-gmc, loop and path and is not yet
-in the product (doc/gm_c_oscillator.rst).
+This note concerns the gm-C ring that is kept on branches osc-gmc, loop, path and gmc2 and is not
+yet in the product (doc/gm_c_oscillator.rst).
 
 Two failures of the operating point before the supply ramp, where vdd is 0 V while the bench
 reference already sinks 100 nA.

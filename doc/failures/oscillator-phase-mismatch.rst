@@ -1,8 +1,8 @@
 Reference phase of the gm-C ring over 20 degrees in mismatch samples
 ====================================================================
 
-This note concerns the gm-C ring that is kept on branches osc-gmc, loop and path and is not yet
-in the product (doc/gm_c_oscillator.rst).
+This note concerns the gm-C ring that is kept on branches osc-gmc, loop, path and gmc2 and is not
+yet in the product (doc/gm_c_oscillator.rst).
 
 At the three corners every sel code stayed within 13.6 degrees of its nominal lag (oscillator
 bench), but over the 20 mismatch samples at tt 28 of the 240 values exceeded 20 degrees, up to

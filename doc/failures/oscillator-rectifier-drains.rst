@@ -1,8 +1,8 @@
 Amplitude loop settled at half the swing
 ========================================
 
-This note concerns the gm-C ring that is kept on branches osc-gmc, loop and path and is not yet
-in the product (doc/gm_c_oscillator.rst).
+This note concerns the gm-C ring that is kept on branches osc-gmc, loop, path and gmc2 and is not
+yet in the product (doc/gm_c_oscillator.rst).
 
 With the rectifier's six ring-side nfets against seven at ring_cm, the loop held the ring at about
 13 mV single-ended instead of the 26 mV that the 7 to 6 ratio gives with ideal sources. A bench of

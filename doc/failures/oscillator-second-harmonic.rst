@@ -1,8 +1,8 @@
 Second harmonic of the gm-C ring over 5% at ss_cold
 ===================================================
 
-This note concerns the gm-C ring that is kept on branches osc-gmc, loop and path and is not yet
-in the product (doc/gm_c_oscillator.rst).
+This note concerns the gm-C ring that is kept on branches osc-gmc, loop, path and gmc2 and is not
+yet in the product (doc/gm_c_oscillator.rst).
 
 The dither at u carried 4.8% second harmonic at tt, 4.5% at ff_hot and 5.3% at ss_cold, over the
 5% limit, and 5.0% at tt and 0 C (oscillator bench). The former Gm-R-C ring gave about 1.5%.

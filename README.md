@@ -41,10 +41,11 @@ a5d29cb) gives it at the crossed corners of process, supply, temperature and pol
 where it stays between 90.7 and 122 mV, above the project's 88 mV.
 
 The specification's three-stage gm-C ring with a proportional-integral amplitude loop, a
-ratio-set gain stage and level pins was built in three attempts and is not in the product yet
-(doc/gm_c_oscillator.rst and signoff/pending). It tracks the lowpass and gives 0.3 to 0.7% third
-harmonic, but its dither spreads from 71 to 118 mV over the 20 mismatch samples, because its
-rectifier balances on a few mV, and it stops at one crossed corner. The sequencer already decodes
+ratio-set gain stage and level pins was built in four attempts and is not in the product yet
+(doc/gm_c_oscillator.rst and signoff/pending). It tracks the lowpass, gives 0.3 to 0.7% third
+harmonic and settles by 0.52 to 0.69 ms, but its dither spreads over the 20 mismatch samples
+(82.6 to 108.7 mV at best, sigma 7.7 mV), because its rectifier balances on a few mV, and its
+reference phase reaches 23 deg in the samples. The sequencer already decodes
 the level pins and the top cell drives them, and no circuit uses them yet.
 
 ## Adaptive step
