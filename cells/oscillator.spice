@@ -107,7 +107,11 @@ XZC cascode cascode start vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd
 XZD start start vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * GAIN STAGE
-* Non-inverting capacitive gain of 1 + CG/CF from out3p, about 5 with the parasitics of minus.
+* Non-inverting gain from out3p with CG returned to a follower of out3n instead of vss, so the
+* difference of the two outputs sees 1 + 2 CG/CF, about 5 with the parasitics of minus, while
+* their common mode, which carries each stage's second harmonic, passes at about unity. XGP and
+* the follower XGR are the same lvt device with its source bootstrapped, so out3p and out3n see
+* the same load.
 * One-hot level lines add segments to CG: level0 for 1.0, level1 for 0.8 and level2 for 0.65 of
 * the default. level3 needs no switch, because CG alone gives 0.5. RF sets the DC and puts a
 * zero near 2 kHz, which lowers the gain at f_d by about 2%. The xhigh coefficient would move
@@ -119,14 +123,19 @@ XGM1 gmirror gmirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=
 XGM2 gout gmirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCF gout minus sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43
 XRF gout minus vss sky130_fd_pr__res_xhigh_po_0p35 l=26400
-XCG minus vss sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
-XCG0 minus gain0 sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06
-XCG1 minus gain1 sky130_fd_pr__cap_mim_m3_1 w=20.93 l=20.93
-XCG2 minus gain2 sky130_fd_pr__cap_mim_m3_1 w=14.75 l=14.75
-* switches on the grounded side, so no signal crosses them
-XW0 gain0 level0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XW1 gain1 level1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XW2 gain2 level2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCG minus gain_return sky130_fd_pr__cap_mim_m3_1 w=8.08 l=8.08
+XCG0 gain0 gain_return sky130_fd_pr__cap_mim_m3_1 w=19.13 l=19.13
+XCG1 gain1 gain_return sky130_fd_pr__cap_mim_m3_1 w=14.80 l=14.80
+XCG2 gain2 gain_return sky130_fd_pr__cap_mim_m3_1 w=10.43 l=10.43
+* Switches on the minus side, where they pass the ring's DC of about 0.43 V. On the follower
+* side, near 0.9 V, they stayed off at ss_cold.
+XW0 minus level0 gain0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW1 minus level1 gain1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW2 minus level2 gain2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Follower of out3n. Its lag at 2 f_d limits the cancellation, and at f_d it delays the dither
+* by a few degrees, which centres the reference lags with preset asserted and released.
+XRS gain_return ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGR vss out3n gain_return gain_return sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DITHER DRIVE
 * pfet follower with its own well, so the preset path does not load the gain stage. Cc is 0.94
@@ -158,13 +167,14 @@ XS5A plus sel5 out2n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd
 XS5B minus_ref sel5 out2p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SQUARER
-* pfet pair of 8 x 2 um, four times the former area, because the taps now swing about 40 mV
-* differential and the pair's offset turns into phase error.
-XCT ctail ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The taps swing about 40 mV differential, so every millivolt of offset is about 1.5 degrees of
+* lag. The mirror is 2 x 8 um, because with 1 x 2 um the squarer lagged its taps by up to 27
+* degrees in a mismatch sample. The pair stays 8 x 2 um to keep the gate load on the taps small.
+XCT ctail ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCA cdiode plus ctail vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCB cfirst minus_ref ctail vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCM1 cdiode cdiode vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCM2 cfirst cdiode vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCM1 cdiode cdiode vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCM2 cfirst cdiode vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * second stage, its pull-up from a mirror so its output reaches both rails
 XCN csecond cfirst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCP csecond ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -201,6 +211,7 @@ Cw_out3p out3p vss 10f
 Cw_out3n out3n vss 10f
 * gain stage to follower, follower to Cc, switch busses to the squarer
 Cw_gout gout vss 5f
+Cw_gain_return gain_return vss 5f
 Cw_drive drive vss 5f
 Cw_plus plus vss 5f
 Cw_minus minus_ref vss 5f
