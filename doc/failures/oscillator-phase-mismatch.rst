@@ -46,6 +46,7 @@ Over 20 samples at tt (``signoff sim signoff/drawtune.toml oscillator_mm --corne
 20``, schematic) the worst error is 23.3 degrees, with 2 of the 240 values over 20. The rest of
 the spread is the DC offset between complementary ring outputs: in sample 15 codes 2 and 5 err by
 -14 and +16 degrees with preset asserted. The squarer cannot remove it without AC coupling of the
-taps or a duty-cycle loop, which were not tried.
+taps or a duty-cycle loop, which were not tried. A squarer pair of 16 x 2 um in place of 8 x 2 um
+gave 23.8 degrees with 5 values over 20 in the same run and was dropped.
 
 Not fixed. reference_phase_mismatch still fails.
