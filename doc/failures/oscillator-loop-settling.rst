@@ -1,0 +1,68 @@
+Amplitude loop still settling after 0.75 ms
+===========================================
+
+The dither at hold comes within 2% of its final amplitude 0.89, 0.86 and 1.09 ms after the ramp at
+tt, ss_cold and ff_hot. The bias, a faster start and the loop filter were tried in turn, and none
+of them holds at every corner.
+
+All figures below come from the schematic, in copies of the oscillator bench's deck with sel0 and
+preset held, run to 1.22 ms and measured with settling_time and startup_time of benches/measure.py
+(the final amplitude over the last three periods before 1.21 ms). The present cell gives 0.887,
+0.861 and 1.085 ms there.
+
+Slow bias
+---------
+
+For the first 0.2 ms the ring cannot oscillate at all. The bias cell sinks 10 nA from ibias, which
+carries about 2 pF of pfet gate, so ibias takes 0.2 ms to fall from vdd to its 0.99 V at tt. nbias
+is fed 2 nA and reaches its working point only after 0.3 ms.
+
+- A 12 x 20 um nfet gate from ibias to vss starts ibias below its working point, where its own
+  diode lifts it at once. Start-up went from 0.47 to 0.38 ms and settling from 0.89 to 0.76 ms at
+  tt, ss_cold stayed at 0.86 ms, and at ff_hot the ring stopped for good.
+- With that, nbias at 6 nA, or a 4 x 10 um pfet gate from vdd onto nbias, stopped the ring at tt
+  as well.
+
+Wind-up of the integrator
+-------------------------
+
+The rectifier is slow to pull trim down. At zero swing the ring side holds six units against 6.8
+at ring_cm, so only about 1 nA of its 16 nA tail is left to discharge the 2.2 pF integrator, some
+0.45 V/ms. Whenever the ring runs ahead of the rectifier at start-up (a live ring with nbias or the
+mirror still coming up), the swing overshoots two to three times, trim winds up to 0.8 V, the ring
+dies, and it stays off for longer than the run.
+
+With the faster ibias, a 36 MOhm zero resistor, a 4 x 10 um nfet gate from the mirror's gate to
+vss (the mirror then starts low, so trim is not dragged down while it settles) and 4 nA for the
+cascode bias, settling came to 0.68 ms at tt and 0.81 ms at ss_cold, and the ring again stopped at
+ff_hot. There trim fell only from 0.82 to 0.52 V between 0.18 and 1.14 ms.
+
+Loop filter alone
+-----------------
+
+With the bias as drawn:
+
+=============================== ======= ======= ======= ================================
+Filter                          tt      ss_cold ff_hot  Envelope
+=============================== ======= ======= ======= ================================
+24 MOhm, 2.2 pF (drawn)         0.887   0.861   1.085   overshoot 1.9 times at 0.43 ms
+36 MOhm, 2.2 pF                 0.888   0.910   1.142
+=============================== ======= ======= ======= ================================
+
+With the faster ibias at tt, 1.5 pF swung for good (0.39 to 1.35 of the final swing over 1.2 ms),
+72 MOhm still swung by 15% at 1.1 ms, and 48 MOhm with 4.4 pF had not settled by 1.2 ms. The envelope after
+start-up rings at about 2 to 3 kHz, so the crossover lies near the 3 kHz zero rather than three
+times above it. The crossover was not measured on its own.
+
+Sensitivity to the rectifier's offset
+-------------------------------------
+
+A 1 mV source in the gate of the ring_cm group raised the ring from 20.6 to 23.9 mV and the dither
+at u from 95.6 to 110.7 mV (16%). The same 1 mV in the gate of the mirror's output device raised
+the dither by 9%. The kit's threshold coefficient for the lvt nfet (5.456 mV um) gives about
+0.54 mV for the two groups together, so the groups alone account for most of the 9.1 mV sigma over
+the mismatch samples. The balance sits at only 14% above the ring side's DC current, which is also
+why the discharge current is so small.
+
+Not fixed. A clamp on the integrator, or a rectifier that balances at a larger share of its tail
+(gain ahead of it), is needed before a faster bias can be used.
