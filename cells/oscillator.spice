@@ -7,8 +7,11 @@
 * draws one finger's mismatch for the whole group.
 * 1 nA pfet units of 1 x 8 um, as in the lowpass, and 1 nA nfet units on nbias
 XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNU nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNU nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ibias carries about 2 pF of pfet gate to vdd, which the 10 nA sink alone took 0.2 ms to pull
+* down. This gate to vss starts ibias below its working point, where XMB lifts it within the ramp.
+XBK vss ibias vss vss sky130_fd_pr__nfet_01v8 W=12 L=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * RING TAILS
 XT1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,6 +76,9 @@ XR2P out2p ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
 XR2N out2n ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
 XR3P out3p ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
 XR3N out3n ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
+* The poly's own capacitance holds ring_cm below the outputs while they rise, and a low ring_cm
+* winds the integrator up until the ring stops. 0.4 pF to vdd lifts ring_cm with the supply.
+XCK vdd ring_cm sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * RECTIFIER
 * The six outputs against ring_cm, weighted 6 to 7, so the pair balances where the mean of
@@ -86,23 +92,26 @@ XRA3 ringside out2p rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.1
 XRA4 ringside out2n rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRA5 ringside out3p rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRA6 ringside out3n rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB cmside ring_cm rtail vss sky130_fd_pr__nfet_01v8_lvt W=3.9 L=8 m=7 mult=7 ad=1.13 as=1.13 pd=8.38 ps=8.38
+XRB cmside ring_cm rtail vss sky130_fd_pr__nfet_01v8_lvt W=3.91 L=8 m=7 mult=7 ad=1.13 as=1.13 pd=8.4 ps=8.4
 XRC1 rmirror cascode ringside vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRC2 trim cascode cmside vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRM1 rmirror rmirror vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRM2 trim rmirror vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The mirror's gate couples up to vdd with the supply, and until the ring side pulls it down the
+* ring_cm side alone drags trim low. This gate to vss starts it nearer its working point.
+XRK vss rmirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LOOP FILTER
-* Proportional-integral, 24 MOhm and 2.2 pF, a zero near 3 kHz. A bare integrator leaves the
+* Proportional-integral, 36 MOhm and 2.2 pF, a zero near 2 kHz. A bare integrator leaves the
 * ring's envelope, itself an integrator of the excess gain, without damping. The xhigh
-* coefficient would move only this zero.
-XRZ trim trim_zero vss sky130_fd_pr__res_xhigh_po_0p35 l=3300
+* coefficient would move only the zero and the proportional gain.
+XRZ trim trim_zero vss sky130_fd_pr__res_xhigh_po_0p35 l=4950
 XCI trim_zero start sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * CASCODE BIAS AND INTEGRATOR START
 * XCI returns to start, an nfet gate voltage a little under the followers' working point, so the
 * integrator begins near its final state and the ring starts at high gain.
-XZU cascode ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZU cascode ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XZC cascode cascode start vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XZD start start vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 

@@ -1,9 +1,8 @@
 Amplitude loop still settling after 0.75 ms
 ===========================================
 
-The dither at hold comes within 2% of its final amplitude 0.89, 0.86 and 1.09 ms after the ramp at
-tt, ss_cold and ff_hot. The bias, a faster start and the loop filter were tried in turn, and none
-of them holds at every corner.
+With the first proportional-integral loop, the dither at hold came within 2% of its final amplitude
+0.89, 0.86 and 1.09 ms after the ramp at tt, ss_cold and ff_hot. The bias, a faster start and the loop filter were tried in turn.
 
 All figures below come from the schematic, in copies of the oscillator bench's deck with sel0 and
 preset held, run to 1.22 ms and measured with settling_time and startup_time of benches/measure.py
@@ -64,5 +63,29 @@ the dither by 9%. The kit's threshold coefficient for the lvt nfet (5.456 mV um)
 the mismatch samples. The balance sits at only 14% above the ring side's DC current, which is also
 why the discharge current is so small.
 
-Not fixed. A clamp on the integrator, or a rectifier that balances at a larger share of its tail
-(gain ahead of it), is needed before a faster bias can be used.
+Fix, at the corners
+-------------------
+
+The cell now combines the changes that held together at tt, ss_cold and ff_hot:
+
+- the 12 x 20 um gate on ibias, and nbias at 6 nA from six units
+- the 4 x 10 um gate on the mirror's gate, and the cascode bias at 4 nA
+- 0.4 pF from vdd to ring_cm, which lifts ring_cm with the supply, so the poly's capacitance no
+  longer leaves it below the outputs while they come up
+- a 36 MOhm zero resistor, so the zero sits near 2 kHz
+- the ring_cm group at W = 3.91 um instead of 3.9, which brings the ring back to 20.6 mV at tt
+  (a change of 0.04 um moves it by 7%)
+
+The oscillator bench (``signoff sim signoff/drawtune.toml oscillator --corner C``, schematic)
+then gives settle_ms of 0.578, 0.694 and 0.648 at tt, ss_cold and ff_hot, and start-up of 0.41,
+0.42 and 0.52 ms.
+
+Not fixed. At the crossing ss_cold_rc_high (``signoff sim tools/crossings.toml oscillator
+--corner ss_cold_rc_high --at level=0``) the ring overshoots three times at 0.24 ms, trim winds up
+to 0.74 V and the ring is off from 0.4 to 1.05 ms, so the bench finds no dither to measure. The
+cell before these changes started there at 0.88 ms and settled at 1.20 ms. In copies of the deck,
+0.6 pF on ring_cm instead of 0.4 pF lets that crossing start (0.94 ms settling), but ff_hot then
+settles at 0.85 ms. The
+wind-up needs a clamp on the integrator, or a rectifier that balances at a larger share of its
+tail, before the start can be made robust. The other five crossings settle within 0.59 to
+0.67 ms.
