@@ -68,8 +68,10 @@ XCS vdd out1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * COMMON-MODE TAP
 * 97 MOhm of xhigh poly from every output. The six currents cancel, so ring_cm is the outputs'
-* mean with under 1 mV of ripple. The poly's value and coefficient only add a load of
-* about 10 nS a node, which the loop trims out, so neither f_d nor the dither rests on them.
+* mean with under 1 mV of ripple. The poly's coefficient only moves a load of about 10 nS a
+* node, which the loop trims out. Note that the strips' own capacitance, about 0.23 pF at each
+* output, adds to the timing capacitors: strips of half the length raised f_d from 9.58 to
+* 10.46 kHz at tt.
 XR1P out1p ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
 XR1N out1n ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
 XR2P out2p ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
