@@ -63,10 +63,11 @@ the dither by 9%. The kit's threshold coefficient for the lvt nfet (5.456 mV um)
 the mismatch samples. The balance sits at only 14% above the ring side's DC current, which is also
 why the discharge current is so small.
 
-Two larger versions were tried in copies of the deck at tt. The ring_cm group drawn 7.8 x 16 um
-(four times the area at the same W/L) balanced at 46 mV instead of 20.6 mV, and W from 7.7 to
-9.2 um did not bring it back. The mirror as four fingers a side made the loop swing by 25% for
-good. Neither was kept, and the spread over the mismatch samples is unchanged.
+Two larger versions were tried in copies of the deck at tt. The mirror as four fingers a side
+moved the ring to 19 mV and left the envelope ringing by 10 to 25% to the end of the run. With
+that mirror and the ring_cm group drawn 7.8 x 16 um (four times the area at the same W/L), the
+loop balanced at 46 mV, and W from 7.7 to 9.2 um did not bring it near 20.6 mV. Neither was kept,
+and the spread over the mismatch samples is unchanged.
 
 Fix, at the corners
 -------------------
