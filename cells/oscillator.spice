@@ -31,29 +31,31 @@ XP3B out3n out2n tail3 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 p
 * RING LOADS
 * The cross pair's tail sets the negative part of the load conductance. The loop's followers
 * (XJ) feed current into that tail, so a higher trim lowers the stage gain. With trim low the
-* 3 nA tail gives a stage gain well above the threshold of 2, for start-up.
+* 4 nA tail gives a stage gain well above the threshold of 2, for start-up. The fourth nA
+* offsets the common-mode tap's 20 nS a node and keeps trim near 0.54 V at tt, where the
+* followers carry enough current for the loop's gain.
 XD1P out1p out1p vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD1N out1n out1n vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XX1P out1p out1n cross1 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XX1N out1n out1p cross1 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK1 cross1 nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK1 cross1 nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJ1 vdd trim cross1 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2P out2p out2p vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2N out2n out2n vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XX2P out2p out2n cross2 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XX2N out2n out2p cross2 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK2 cross2 nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK2 cross2 nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJ2 vdd trim cross2 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD3P out3p out3p vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD3N out3n out3n vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XX3P out3p out3n cross3 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XX3N out3n out3p cross3 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK3 cross3 nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK3 cross3 nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJ3 vdd trim cross3 vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TIMING CAPACITORS
-* Each output returns to ring_cm rather than to vss, so ring_cm follows the common mode of the
-* outputs without lag while the supply and the bias come up.
+* Each output returns to ring_cm rather than to vss, so ring_cm follows most of a step in the
+* outputs' common mode at once while the supply and the bias come up.
 XC1P out1p ring_cm sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 XC1N out1n ring_cm sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 XC2P out2p ring_cm sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
@@ -67,54 +69,61 @@ XC3N out3n ring_cm sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 XCS vdd out1p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * COMMON-MODE TAP
-* 97 MOhm of xhigh poly from every output. The six currents cancel, so ring_cm is the outputs'
-* mean with under 1 mV of ripple. The poly's coefficient only moves a load of about 10 nS a
-* node, which the loop trims out. Note that the strips' own capacitance, about 0.23 pF at each
-* output, adds to the timing capacitors: strips of half the length raised f_d from 9.58 to
-* 10.46 kHz at tt.
-XR1P out1p ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
-XR1N out1n ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
-XR2P out2p ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
-XR2N out2n ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
-XR3P out3p ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
-XR3N out3n ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=13200
-* The poly's own capacitance holds ring_cm below the outputs while they rise, and a low ring_cm
-* winds the integrator up until the ring stops. 0.4 pF to vdd lifts ring_cm with the supply.
-XCK vdd ring_cm sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 49 MOhm of xhigh poly from every output. The six currents cancel, so ring_cm is the outputs'
+* mean. The poly's coefficient only moves a load of about 20 nS a node, which the loop trims
+* out. Note that the strips' own capacitance, about 0.12 pF at each output, adds to the timing
+* capacitors.
+XR1P out1p ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=6600
+XR1N out1n ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=6600
+XR2P out2p ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=6600
+XR2N out2n ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=6600
+XR3P out3p ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=6600
+XR3N out3n ring_cm vss sky130_fd_pr__res_xhigh_po_0p35 l=6600
+* ring_cm lags the outputs' common mode by about its capacitance to ground times 8 MOhm times
+* their slew, and the rectifier reads each mV of lag as 16% of swing. Keep ring_cm free of other
+* capacitance: with 97 MOhm strips and 0.4 pF to vdd, the lag held trim 0.15 V high after the
+* start-up burst at ss, 0 C, 1.62 V with res and cap high, and the ring stayed off past 1 ms.
 
 * RECTIFIER
 * The six outputs against ring_cm, weighted 6 to 7, so the pair balances where the mean of
 * exp(v/nUT) over the six phases is about 7/6, near 20 mV single-ended. The six phases leave
 * ripple only at 6 f_d. lvt nfets for the lowest n. The cascodes hold both drains at one
 * voltage, because at L = 8 um a 0.4 V drain difference moved the balance by 10% in current.
+* Two fingers a device on the ring side and fourteen at ring_cm, for offset.
 XRT rtail nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRA1 ringside out1p rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA2 ringside out1n rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA3 ringside out2p rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA4 ringside out2n rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA5 ringside out3p rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA6 ringside out3n rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB cmside ring_cm rtail vss sky130_fd_pr__nfet_01v8_lvt W=3.91 L=8 m=7 mult=7 ad=1.13 as=1.13 pd=8.4 ps=8.4
+XRA1 ringside out1p rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRA2 ringside out1n rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRA3 ringside out2p rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRA4 ringside out2n rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRA5 ringside out3p rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRA6 ringside out3n rtail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRB cmside ring_cm rtail vss sky130_fd_pr__nfet_01v8_lvt W=3.72 L=8 m=14 mult=14 ad=1.13 as=1.13 pd=8.4 ps=8.4
 XRC1 rmirror cascode ringside vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRC2 trim cascode cmside vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRM1 rmirror rmirror vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRM2 trim rmirror vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRM2 mirror_out rmirror vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The output device sat at vdd - trim and the diode at its own gate voltage, so the dither fell
+* from 99 to 84 mV between 1.62 and 1.98 V at ss, 0 C. This cascode holds the output's drain near
+* the diode's at every supply.
+XRMC trim rmirror mirror_out vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The mirror's gate couples up to vdd with the supply, and until the ring side pulls it down the
 * ring_cm side alone drags trim low. This gate to vss starts it nearer its working point.
 XRK vss rmirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LOOP FILTER
-* Proportional-integral, 36 MOhm and 2.2 pF, a zero near 2 kHz. A bare integrator leaves the
+* Proportional-integral, 24 MOhm and 1.8 pF, a zero near 3.7 kHz. A bare integrator leaves the
 * ring's envelope, itself an integrator of the excess gain, without damping. The xhigh
 * coefficient would move only the zero and the proportional gain.
-XRZ trim trim_zero vss sky130_fd_pr__res_xhigh_po_0p35 l=4950
-XCI trim_zero start sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+XRZ trim trim_zero vss sky130_fd_pr__res_xhigh_po_0p35 l=3300
+XCI trim_zero start sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * CASCODE BIAS AND INTEGRATOR START
 * XCI returns to start, an nfet gate voltage a little under the followers' working point, so the
-* integrator begins near its final state and the ring starts at high gain.
+* integrator begins near its final state and the ring starts at high gain. XZC is an lvt
+* device so that the rectifier's drains sit about 0.15 V under trim and the cm-side cascode
+* stays saturated.
 XZU cascode ibias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XZC cascode cascode start vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZC cascode cascode start vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XZD start start vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * GAIN STAGE
