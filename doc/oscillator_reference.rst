@@ -61,9 +61,37 @@ did not separate the causes. At tt alone, the oscillator bench gives 90.4, 95.6 
 0, 27 and 70 C with preset asserted (95.5, 100.9 and 109.3 mV released), +8.6% from 27 to 70 C
 against the PTAT term's +13%. The crossed corners were not run.
 
-The count ratio carries the rectifier's offset straight into the swing: over the 20 mismatch
-samples at tt (oscillator_mm) the dither at u spans 79.3 to 114.1 mV with preset asserted, and
-five samples fall under 88 mV. The balance lies at 4 to 5 mV of gate voltage, while the
-kit's threshold mismatch of the rectifier's devices and its mirror comes to about 0.7 mV
-(sigma, from the kit's mismatch coefficients, not simulated on its own). This is the largest miss
-of the block.
+The count ratio carries the rectifier's offset straight into the swing. The balance lies at 4 to
+5 mV of gate voltage, while the kit's threshold mismatch of the rectifier's groups and its mirror
+comes to about 0.7 mV (sigma, from the kit's mismatch coefficients). With the changes below, the
+20 mismatch samples at tt (``signoff sim signoff/drawtune.toml oscillator_mm --corner tt
+--samples 20``, schematic) give a dither at u from 82.6 to 108.7 mV with preset asserted, sigma
+7.7 mV, and four samples fall under 88 mV. This is the largest miss of the block.
+
+After the supply and start fixes
+--------------------------------
+
+The rectifier's mirror now has a cascode on its output, the poly tap is half as long, and the
+rectifier's groups have twice the fingers (see the notes on the dither following the supply, on
+the ring staying off after the start-up burst, and on the dither spread over the mismatch
+samples). The oscillator bench (``signoff sim signoff/drawtune.toml oscillator --corner C``, and
+``signoff sim tools/crossings.toml oscillator --corner C --at level=0`` at the crossings,
+schematic) gives at the default level:
+
+================= ======= ======= ========= ===========
+Corner            Dither  f_d     Settling  Start-up
+================= ======= ======= ========= ===========
+tt                97.0    9.65    0.570     0.40
+ss_cold           93.2    10.45   0.694     0.41
+ff_hot            102.6   8.62    0.667     0.46
+ss_cold_rc_high   91.9    8.90    0.646     0.50
+ss_cold_vdd_high  93.6    10.15   0.518     0.39
+ff_hot_vdd_low    102.4   9.73    0.668     0.37
+ff_hot_rc_low     102.8   10.24   0.513     0.40
+tt_cold           91.0    9.90    0.581     0.42
+tt_hot            106.4   9.10    0.550     0.38
+================= ======= ======= ========= ===========
+
+Dither in mV, f_d in kHz, settling and start-up in ms. The supply no longer moves the dither by
+more than 0.5%, and the spread over corners and crossings is set by temperature, +17% from 0 to
+70 C at tt.

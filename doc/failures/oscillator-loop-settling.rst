@@ -98,3 +98,7 @@ settles at 0.85 ms. The
 wind-up needs a clamp on the integrator, or a rectifier that balances at a larger share of its
 tail, before the start can be made robust. The other five crossings settle within 0.59 to
 0.67 ms.
+
+The crossing now starts and settles, with the poly tap shortened, the 0.4 pF on ring_cm removed
+and the loop filter changed to 24 MOhm and 1.8 pF (see the note on the ring staying off after the
+start-up burst). The cause there was the lag of ring_cm rather than the integrator's wind-up.
