@@ -3,7 +3,7 @@ drawtune datasheet
 
 drawtune is one channel of a dither extremum-seeking controller on SKY130 (sky130_fd_pr, 1.8 V
 devices). It trims an actuator voltage u to the maximum of a photodiode metric J and locks within
-5 ms on 1.92 uW.
+5 ms on 1.98 uW.
 
 A sinusoidal dither near 10 kHz rides on u. The metric's return is AC-coupled into a chopped
 Gilbert multiplier, whose reference is a squared copy of one of the ring's phases, and a
@@ -55,17 +55,23 @@ Lock
 
 .. image:: lock_corners.png
 
-u locks from 250 mV below and above u_opt at every corner. Lock time, as benches/measure.py
-defines it (u averaged over a dither period stays within 25 mV of u_opt until the end), is 2.7 to
-3.9 ms on transistors from either side (channel_lock traces of the run named in the table), and
-the model agrees within 6.6% from the lower side (doc/model.rst). The
-model's records (doc/model_records.rst) give lock time against start offset, start J1 and gain
-code. Only at ff_hot does a start 400 mV off take longer than 5 ms at 5 mV a decision.
+u locks from 250 mV below and above u_opt at every corner. The step is 20 mV when preset falls
+and drops one code at every reversal of the decision, down to the gain pins' 5 mV, so u slews to
+the optimum in about 0.7 ms and settles into the limit cycle of the final step. Lock time, as
+benches/measure.py defines it (u averaged over a dither period stays within 25 mV of u_opt until
+the end), is 1.58 to 2.28 ms on transistors from either side (the project row lock_time, at most
+2.6 ms, in the run named in the table), against 2.7 to 3.9 ms with the former fixed step, and the
+model agrees within 1.0 to 4.5% from the lower side (doc/model.rst). The model's records
+(doc/model_records.rst) give lock time and the error at 5 ms against the run length K, the start
+offset, the gain code and a 140 mV move of the optimum, and chose K = 12. Gain codes 2 and 3 end
+in a limit cycle wider than the 25 mV band at tt and ss_cold, as with a fixed step.
 
 Dither
 ------
 
-The dither amplitude is set open loop, with no amplitude control. Each ring stage is a pfet pair
+The dither amplitude is set open loop, with no amplitude control. The specification's gm-C ring
+with an amplitude loop and level pins is not in the product yet (doc/gm_c_oscillator.rst), so the
+level pins are decoded but select nothing. Each ring stage is a pfet pair
 on 48 MOhm poly loads whose tail is partly the VGS of an lvt diode across 64 MOhm of the same
 poly, so the swing varies less with the poly and the thresholds than with a fixed tail. A follower copies the third stage onto Cc (4.6 pF),
 which takes 0.94 of the 4.9 pF on the hold node. The buffer passes it to u with a time constant of
@@ -120,11 +126,13 @@ comparator's own noise is not in it.
 Power
 -----
 
-1.92 uW at 1.8 V, 27 C and tt with u near 0.9 V, the buffer's load current, the bias mirrors and
-the sequencer included, and the plant and the bench reference excluded (1.921 uW in the run named
-in the table). By block (doc/power_blocks.rst, ``make power-blocks`` on the circuits of revision
-a5d29cb, a run separate from the sign-off run, before the multiplier's output clamp and the
-clamp's re-arm device, which moved the total from 1.920 to 1.921 uW):
+1.98 uW at 1.8 V, 27 C and tt with u near 0.9 V, the buffer's load current, the bias mirrors and
+the sequencer included, and the plant and the bench reference excluded (1.976 uW in the run named
+in the table, under the project's budget of 2.5 uW). By block (doc/power_blocks.rst, ``make
+power-blocks`` on the circuits of revision a5d29cb, a run separate from the sign-off run, before
+the multiplier's output clamp, the clamp's re-arm device and the adaptive step). With the adaptive
+step the same command gave 1.980 uW: the charge pump drew 40.1 nA in the window just after preset
+falls, where the step is still 20 mV, and the sequencer 39.3 nA.
 
 =================================  ==========  ========
 Block                              Current nA  Power uW
@@ -148,7 +156,7 @@ Layout
 The comparator, with its switches and hold capacitors, is drawn by layout/comparator.py with a
 common-centroid input pair. It passes DRC in KLayout and Magic and LVS, and every bench simulates
 its extraction. The sequencer goes through the stock OpenROAD flow for sky130hd: after routing its
-setup slack is 1246 ns and its hold slack 0.356 ns at the slow and fast corners with a 5% derate,
+setup slack is 1245 ns and its hold slack 0.346 ns at the slow and fast corners with a 5% derate,
 with no routing or antenna violation. The flow repairs hold with a 0.35 ns margin.
 
 Not checked

@@ -123,3 +123,13 @@ def test_the_closed_loop_runs_at_two_crossings_only():
     at = [corner for corner, _ in crossings.CROSSINGS if crossings.runs_at("channel_lock", corner)]
     assert at == ["ss_cold_rc_high", "ff_hot_vdd_low"]
     assert all(crossings.runs_at("oscillator", corner) for corner, _ in crossings.CROSSINGS)
+
+
+def test_an_escaped_bar_in_a_description_stays_in_its_cell():
+    rows = dict(ROWS, lock={"name": "lock", "about": "Lock: |mean(u) - u_opt| at 5 ms", "max": 25, "unit": "mV"})
+    table = TABLE + "| Lock: \\|mean(u) - u_opt\\| at 5 ms | at most 25 | 10.8 | mV | ff_hot_vdd_low | 1.62 | 10.8 | met on the schematic |\n"
+    values = VALUES + "lock,ff_hot_vdd_low,1.62,mV,schematic\nlock,ff_hot_vdd_low,10.8,mV,schematic\n"
+    (lock,) = crossings.figures(table, values, ["lock"], rows)
+    assert lock["verdict"] == "met"
+    assert lock["worst"] == pytest.approx(10.8)
+    assert lock["values"] == [1.62, 10.8]

@@ -4,6 +4,7 @@ import concurrent.futures
 import csv
 import io
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -88,12 +89,17 @@ def bar_text(row):
 
 # REPORTS OF ONE RUN
 
+def split_cells(line):
+    """Cells of a markdown table line, where a cell may hold an escaped bar (\\|)."""
+    return re.split(r"(?<!\\)\|", line.strip()[1:-1] if line.strip().startswith("|") else line.strip())
+
+
 def parse_table(text):
     """Rows of spec/table.md, keyed by the row's description."""
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     if len(lines) < 2:
         raise ReportError("table has no header")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = [cell.strip() for cell in split_cells(lines[0])]
     if header != TABLE_COLUMNS:
         raise ReportError(f"table header is {header}")
     if set(lines[1].replace("|", "").replace(" ", "")) - set("-:"):
@@ -102,7 +108,7 @@ def parse_table(text):
     for line in lines[2:]:
         if not (line.startswith("|") and line.endswith("|")):
             raise ReportError(f"table line is not a row: {line}")
-        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        cells = [cell.strip().replace("\\|", "|") for cell in split_cells(line)]
         if len(cells) != len(TABLE_COLUMNS):
             raise ReportError(f"table row has {len(cells)} cells: {line}")
         entry = dict(zip(TABLE_COLUMNS, cells))
