@@ -164,10 +164,11 @@ Not checked
 
 - Noise in any transient figure (see Noise).
 - The crossed corners of process, supply, temperature and poly and MIM spread only by
-  ``make crossings``, outside CI, last on the circuits of revision a5d29cb, before the multiplier's
-  output clamp and the power-cycle testbench. The channel decks were not run there. At ss, 0 C, 1.62 V with
-  the poly and MIM high the dither reaches 122 mV, so the hold node spans about 0.53 to 1.27 V from
-  the two lock starts. No channel deck has run the buffer over that span at that corner.
+  ``make crossings``, outside CI (doc/crossings.rst, on the circuits of the run named in the
+  table). channel_lock ran at two of them and locked within 10.4 and 10.8 mV, but at ss, 0 C,
+  1.62 V with the poly and MIM high it took 3.2 and 3.5 ms, over the 2.6 ms of lock_time. There
+  the dither reaches 122 mV, over the 115 mV of dither_level_default. The other channel decks were
+  not run at the crossings.
 - The blocks other than the comparator are not drawn, so only the comparator's figures include
   layout parasitics. The sequencer's layout is not checked by LVS (the flow's ``make lvs`` fails as
   installed).

@@ -121,15 +121,30 @@ with those netlists. The binding rows, worst over tt, ss_cold and ff_hot:
   flow in doc/sequencer.rst, power by block in doc/power_blocks.rst, and the review findings with
   the runs that cover them in doc/design_review.rst.
 - signoff/pending holds two rows of the project's own: the specification's gm-C oscillator with
-  amplitude control is not built yet (every row is met with the present ring at the locked
-  corners), and the paired closed-loop CPU ratio stands at 0.74 against the 0.7 aimed for (see
-  Run time). doc/crossings.rst
-  gives the block benches at six crossed corners on the circuits of revision a5d29cb, before the
-  multiplier's output clamp, and was not run again.
+  amplitude control is not in the product after four attempts (every row is met with the present
+  ring at the locked corners), and the paired closed-loop CPU ratio, about 0.81 with the adaptive
+  step against the 0.7 aimed for (see Run time).
+- doc/crossings.rst (`make crossings` on revision 2d70fa3, whose circuits and benches are those of
+  dfa4960) gives the block benches at six crossed corners and channel_lock at two of them. The
+  channel locks within 10.4 and 10.8 mV at ss, 0 C, 1.62 V with res and cap high and at ff, 70 C,
+  1.62 V with res and cap low. At the first, lock takes 3.2 and 3.5 ms, over the 2.6 ms of the
+  lock_time row: from below, u first moves down and the step falls to the final 5 mV within the
+  first decisions, so most of the way is made at 5 mV (seen in the traces, cause not analysed
+  further). The present ring's dither reaches 116 to 122 mV at both slow, cold crossings, over the
+  115 mV of dither_level_default, and its third harmonic is 5.5 to 8.3%. Power at ff, 70 C, 1.98 V
+  with res and cap low is 3.1 uW, over the 2.5 uW budget, which is held at tt.
 
 ## Run time
 
 ### Paired closed loop
+
+With the adaptive step a closed loop costs more. `make paired-cpu BASE=c1e8f1f` on a quiet machine
+gave 154.8 s against 142.2 s (1.089) for one side of channel_lock at tt, and five paired runs
+against a451114 gave 0.854, 0.711, 0.768, 0.853 and 0.881, the first four with other simulations
+on the machine and the last on a quiet one. The host was slower than in the runs below (a451114
+took 160 to 196 s against 104 to 117 s). We take the ratio to a451114 as about 0.81, above both
+the 0.74 of the previous revision and the 0.7 aimed for, and signoff/pending holds it. The cause
+of the 9% was not analysed. The runs below are those of the previous revision.
 
 The host's speed moves absolute CPU times by up to a factor of two, so the cost of the closed
 loops is judged by a ratio in one run. `make paired-cpu BASE=a451114` (tools/paired_cpu.sh) clones
