@@ -255,6 +255,7 @@ the fix and the bench or run that now covers it, or says that the fix is not bui
        optimum sweep shares its load with the first pre-run. path_offset finds its trip points by a
        search instead of two ramps. After these three recorded attempts a closed loop runs at 0.74
        of a451114's CPU (median of three paired runs, 0.735 to 0.785), not at the 0.7 aimed for.
+       The adaptive step then added 9% (1.089 against c1e8f1f), about 0.81 in all (signoff/pending).
      - ``make paired-cpu`` (README, Run time), and /usr/bin/time on a quiet clean-clone .ci/run:
        116 CPU minutes for the run of 2a8586e.
    * - F18
