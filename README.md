@@ -216,6 +216,14 @@ Changes kept, each with its measured effect:
 
 ### Whole run
 
+The clean-clone `.ci/run` of revision 31e8c43 (the adaptive step, with documents only added since)
+took 157 CPU minutes (9,316 s user and 117 s system, 23.4 minutes of wall time on 8 cores) with
+nothing else on the machine, exit 0 and SIGNOFF PASS for both configurations, every figure equal
+to the run of dfa4960 that the datasheet names. The host was slower than in the runs below
+(a451114's side of the paired run took 160 to 196 s against 104 to 117 s), so the rise from 116
+minutes is partly the host's. The table of where the time goes below is from the run of 2a8586e
+and was not made again.
+
 The whole `.ci/run` of revision 2a8586e on a clean clone, with an empty HOME, PDK_ROOT given as
 /tmp/pdk2 (a folder of links to the kit folders under /opt/pdk, a second path to the same kit) and
 nothing else on the machine, took 116 CPU minutes (6,879 s user and 98 s system by /usr/bin/time,
@@ -258,6 +266,8 @@ Earlier clean-clone runs of `.ci/run`, by /usr/bin/time on 8 cores:
 | 14b2881 | 166 min (9,881 s + 92 s) | 23.4 min | no other work on the machine |
 | 2a8586e | 116 min (6,879 s + 98 s) | 16.8 min | no other work on the machine; PDK_ROOT as a second path |
 | 8e5b5a1 | 115 min (6,825 s + 95 s) | 16.3 min | the same, every figure equal to 2a8586e's |
+| dfa4960 | 166 min (9,837 s + 128 s) | 32.6 min | adaptive step; three other simulations shared the machine for most of the run |
+| 31e8c43 | 157 min (9,316 s + 117 s) | 23.4 min | no other work on the machine; every figure equal to dfa4960's |
 
 The review of revision a451114 measured 225 CPU minutes on its own host for the decks of
 14b2881, against 152 to 166 here, so the host moves these figures as much as the decks do.
