@@ -32,6 +32,11 @@ SHORTEST_RUN = int(numpy.ceil(3 * SLOWEST_DELAY + 2))
 COMMAND = "make model-records"
 
 
+
+def four_starts(results, corner, run_length, gain):
+    """The runs from every start offset for one run length and gain code, the optimum not moved."""
+    return [results[corner][(run_length, offset, gain, 0)] for offset in OFFSETS_MV]
+
 def corner_parameters(corner, config):
     """Run the block decks at a corner under signoff and read back the parameters and plant table."""
     command = ["signoff", "sim", config, "model_blocks", "--corner", corner]
@@ -182,7 +187,7 @@ def document(results, corners, chosen, built):
         row = [str(run_length)]
         for corner in corners:
             for gain in GAIN_CODES:
-                runs = [results[corner][(run_length, offset, gain, 0)] for offset in OFFSETS_MV]
+                runs = four_starts(results, corner, run_length, gain)
                 if any(run["lock"] is None for run in runs):
                     row.append(f"no lock ({sum(run['lock'] is None for run in runs)})")
                 else:
@@ -197,7 +202,7 @@ def document(results, corners, chosen, built):
         row = [str(run_length)]
         for corner in corners:
             for gain in GAIN_CODES:
-                runs = [results[corner][(run_length, offset, gain, 0)] for offset in OFFSETS_MV]
+                runs = four_starts(results, corner, run_length, gain)
                 row.append(f"{max(run['error'] for run in runs):.1f}")
         rows.append(row)
     lines += table("Largest error at 5 ms in mV over the four starts, by gain code",
