@@ -268,6 +268,7 @@ Earlier clean-clone runs of `.ci/run`, by /usr/bin/time on 8 cores:
 | 8e5b5a1 | 115 min (6,825 s + 95 s) | 16.3 min | the same, every figure equal to 2a8586e's |
 | dfa4960 | 166 min (9,837 s + 128 s) | 32.6 min | adaptive step; three other simulations shared the machine for most of the run |
 | 31e8c43 | 157 min (9,316 s + 117 s) | 23.4 min | no other work on the machine; every figure equal to dfa4960's |
+| d28c032 | 170 min (10,103 s + 124 s) | 24.9 min | no other work on the machine; one helper in model/records.py added since 31e8c43 |
 
 The review of revision a451114 measured 225 CPU minutes on its own host for the decks of
 14b2881, against 152 to 166 here, so the host moves these figures as much as the decks do.
