@@ -61,7 +61,11 @@ the optimum in about 0.7 ms and settles into the limit cycle of the final step. 
 benches/measure.py defines it (u averaged over a dither period stays within 25 mV of u_opt until
 the end), is 1.58 to 2.28 ms on transistors from either side (the project row lock_time, at most
 2.6 ms, in the run named in the table), against 2.7 to 3.9 ms with the former fixed step, and the
-model agrees within 1.0 to 4.5% from the lower side (doc/model.rst). The model's records
+model agrees within 1.0 to 4.5% from the lower side (doc/model.rst). These lock times are for the
+bench plant (benches/plant.spice), whose metric pins do not fall while u rises at power-up. A
+metric pin that falls by a few hundred mV while u rises holds that pin's AC-coupled multiplier
+input below its bias until the coupling follower restores it, so lock then takes longer than the
+2.6 ms of lock_time, while the lock row's 25 mV at 5 ms still holds. The model's records
 (doc/model_records.rst) give lock time and the error at 5 ms against the run length K, the start
 offset, the gain code and a 140 mV move of the optimum, and chose K = 12. Gain codes 2 and 3 end
 in a limit cycle wider than the 25 mV band at tt and ss_cold, as with a fixed step.

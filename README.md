@@ -106,7 +106,10 @@ with those netlists. The binding rows, worst over tt, ss_cold and ff_hot:
   against 2.7 to 3.9 ms with the fixed 5 mV step of revision 2a8586e. The error at 5 ms is where u
   ends in the limit cycle of the final 5 mV step: 14.3 mV at tt from above (3.96 mV in the run of
   2a8586e) and 0.04 to 8.7 mV elsewhere. The model's records give 10 to 15 mV at 5 ms for the
-  same step at tt.
+  same step at tt. These lock times are for the bench plant, whose metric pins do not fall while
+  u rises at power-up. A metric pin that falls by a few hundred mV then holds its AC-coupled
+  multiplier input below its bias until the coupling follower restores it, so lock takes longer
+  than the 2.6 ms of lock_time, while the lock row's 25 mV at 5 ms still holds (datasheet, Lock).
 - The model follows the sequencer RTL and now also delays the lowpass output by the large-signal
   lag that a ramp deck measures at each corner (doc/failures/model-large-signal-lag.rst), which
   brought model_agreement from 18 to 25% down to 1.0 to 4.5%.
