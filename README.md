@@ -219,13 +219,17 @@ Changes kept, each with its measured effect:
 
 ### Whole run
 
-The clean-clone `.ci/run` of revision 31e8c43 (the adaptive step, with documents only added since)
-took 157 CPU minutes (9,316 s user and 117 s system, 23.4 minutes of wall time on 8 cores) with
-nothing else on the machine, exit 0 and SIGNOFF PASS for both configurations, every figure equal
-to the run of dfa4960 that the datasheet names. The host was slower than in the runs below
-(a451114's side of the paired run took 160 to 196 s against 104 to 117 s), so the rise from 116
-minutes is partly the host's. The table of where the time goes below is from the run of 2a8586e
-and was not made again.
+The clean-clone `.ci/run` of revision e153f38 (the adaptive step, with documents and one helper in
+model/records.py added since dfa4960), with an empty HOME, PDK_ROOT given as /tmp/pdk2 and nothing
+else on the machine, took 165 CPU minutes (9,777 s user and 129 s system by /usr/bin/time, 25.7
+minutes of wall time on 8 cores), exit 0 and SIGNOFF PASS for both configurations, every figure of
+the datasheet's table equal to the run of dfa4960 that the datasheet names (tools/datasheet.py on
+both run folders). The runs of the adaptive step took 157 to 170 CPU minutes (table below), under
+the 180 that CI's two cores allow. The host was slower when the adaptive step's paired runs were
+made than in the runs of 2a8586e and 8e5b5a1 (a451114's side of the paired run took 160 to 196 s
+against 104 to 117 s), so the rise from 116 minutes is partly the host's. No paired run was made
+with the run of e153f38, so its host's speed is not known. The table of where the time goes below
+is from the run of 2a8586e and was not made again.
 
 The whole `.ci/run` of revision 2a8586e on a clean clone, with an empty HOME, PDK_ROOT given as
 /tmp/pdk2 (a folder of links to the kit folders under /opt/pdk, a second path to the same kit) and
@@ -272,6 +276,7 @@ Earlier clean-clone runs of `.ci/run`, by /usr/bin/time on 8 cores:
 | dfa4960 | 166 min (9,837 s + 128 s) | 32.6 min | adaptive step; three other simulations shared the machine for most of the run |
 | 31e8c43 | 157 min (9,316 s + 117 s) | 23.4 min | no other work on the machine; every figure equal to dfa4960's |
 | d28c032 | 170 min (10,103 s + 124 s) | 24.9 min | no other work on the machine; one helper in model/records.py added since 31e8c43 |
+| e153f38 | 165 min (9,777 s + 129 s) | 25.7 min | no other work on the machine; documents only added since d28c032; every figure equal to dfa4960's |
 
 The review of revision a451114 measured 225 CPU minutes on its own host for the decks of
 14b2881, against 152 to 166 here, so the host moves these figures as much as the decks do.
